@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+"""Slopes of the ring's frequency (and so of the raw code) for the tc and supply benches.
+
+The deck prints raw figures into run.log; this script reads them and prints the derived figures.
+
+  slopes.py tc [LOG]       reads f_0, f_10, ... f_100 (Hz, any 10 C steps from 0 to 100 C) and prints
+                           tc_min_pct_per_c and tc_max_pct_per_c, the smallest and largest local
+                           coefficient 100 (ln f2 - ln f1)/(T2 - T1) over neighbouring temperatures
+                           (a positive minimum also shows f monotonic), f0_mhz, f100_mhz
+  slopes.py supply [LOG]   reads code_v162, code_v180, code_v198 (27 C) and code_t22, code_t32 (1.8 V) and
+                           prints dcode_dmv (the larger |slope| of the two supply segments, steps per mV),
+                           dcode_dc (steps per C at 1.8 V) and c_per_mv = dcode_dmv / dcode_dc (C per mV);
+                           a temperature slope that is not positive fails
+LOG defaults to $SIGNOFF_DIR/run.log. A missing or repeated figure, a value that is not a positive
+number, or a missing step ends with a message and exit status 1.
+"""
+import math
+import os
+import re
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+def figures(text, names):
+    out = {}
+    for n in names:
+        m = re.findall(rf"^\s*{re.escape(n)}\s*=\s*(\S+)\s*$", text, re.M)
+        if len(m) != 1:
+            raise MeasureError(f"{len(m)} lines print {n}, not one")
+        try:
+            v = float(m[0])
+        except ValueError:
+            raise MeasureError(f"{n} = {m[0]} is not a number")
+        if not (v > 0 and math.isfinite(v)):
+            raise MeasureError(f"{n} = {m[0]} is not a positive number")
+        out[n] = v
+    return out
+
+
+def tc(text):
+    temps = sorted(int(t) for t in re.findall(r"^\s*f_(\d+)\s*=", text, re.M))
+    if not temps or temps[0] != 0 or temps[-1] != 100:
+        raise MeasureError("the frequencies must run from f_0 to f_100")
+    if any(b - a > 10 or b <= a for a, b in zip(temps, temps[1:])):
+        raise MeasureError(f"temperature steps over 10 C or repeated: {temps}")
+    f = figures(text, [f"f_{t}" for t in temps])
+    local = [100 * (math.log(f[f"f_{b}"]) - math.log(f[f"f_{a}"])) / (b - a)
+             for a, b in zip(temps, temps[1:])]
+    return {"tc_min_pct_per_c": min(local), "tc_max_pct_per_c": max(local),
+            "f0_mhz": f["f_0"] / 1e6, "f100_mhz": f["f_100"] / 1e6}
+
+
+def supply(text):
+    c = figures(text, ["code_v162", "code_v180", "code_v198", "code_t22", "code_t32"])
+    sv = max(abs(c["code_v180"] - c["code_v162"]), abs(c["code_v198"] - c["code_v180"])) / 180.0
+    st = (c["code_t32"] - c["code_t22"]) / 10.0
+    if st <= 0:
+        raise MeasureError(f"the code does not rise with temperature (slope {st:g} per C)")
+    return {"dcode_dmv": sv, "dcode_dc": st, "c_per_mv": sv / st}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in ("tc", "supply"):
+        raise MeasureError("usage: slopes.py tc|supply [LOG]")
+    if len(argv) == 3:
+        path = argv[2]
+    else:
+        d = os.environ.get("SIGNOFF_DIR")
+        if not d:
+            raise MeasureError("SIGNOFF_DIR is not set and no LOG is given")
+        path = os.path.join(d, "run.log")
+    try:
+        with open(path) as fh:
+            text = fh.read()
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e.strerror}")
+    res = tc(text) if argv[1] == "tc" else supply(text)
+    for k, v in res.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except MeasureError as e:
+        print(f"slopes.py: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,42 @@
+* tc -- the ring's frequency against temperature, reference and core together, 0 to 100 C in 10 C steps
+*
+* The analog half (header, reference, ready, core, isolation cells) awake from the start (pd = 0), the ring
+* started at 0.2 us; the period of tap 14 is taken over rises 10 to 16
+* (from ~1.5 us after the start, once the ring's rail has settled: the period is 3.5% short at the start,
+* within 0.1% of its final value from 1.5 us on; rewake, tt) of each run (the ring's own waveform).
+* Figures: f_0 ... f_100 (Hz); bench/slopes.py then prints tc_min_pct_per_c, the smallest local
+* coefficient 100 d ln f/dT over the ten 10 C steps (a positive minimum also shows f monotonic),
+* tc_max_pct_per_c, f0_mhz and f100_mhz.
+.include spice/mrt_core.spice
+.include spice/mrt_analog.spice
+Vdd vdd 0 {vdd}
+* -- pd, ring_en and strobe as the control drives them: sources with real edges (2 ns) through 200 ohm into
+*    kit buffers on VDD (sky130_fd_sc_hd__buf_2 as transistors)
+Vpd pd_src 0 pwl(0 0 1 0)
+Rpd pd_src pd_in 200
+Xbpd pd_in 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
+Ven en_src 0 pwl(0 0 0.2u 0 0.202u {vdd})
+Ren en_src en_in 200
+Xben en_in 0 0 vdd vdd ring_en sky130_fd_sc_hd__buf_2
+Vstb stb_src 0 0
+Rstb stb_src stb_in 200
+Xbstb stb_in 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
+Xana vdd 0 pd ring_en strobe rdy q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 ta tb mrt_analog
+
+.control
+set num_threads=1
+save v(vdd) v(xana.xcore.ph14)
+* largest step 1 ns: at 2 ns the period carried ~0.5% of numerical noise from run to run, as much as a
+* 1.5 C step; at 1 ns the local coefficients run smoothly (tc, tt)
+foreach t 0 10 20 30 40 50 60 70 80 90 100
+  option temp=$t
+  tran 1n 4u
+  let vh = v(vdd)[0]/2
+  meas tran r2 when v(xana.xcore.ph14)=$&vh rise=10
+  meas tran r8 when v(xana.xcore.ph14)=$&vh rise=16
+  let f = 6/(r8 - r2)
+  echo "f_$t = $&f"
+  destroy all
+end
+.endc
+.end

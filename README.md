@@ -1,0 +1,75 @@
+# mamringtherm
+
+A delay-line temperature-sensor hard macro on SKY130, one per lane of an optical-link transceiver, beside the
+lane's ring-modulator heater and feeding its tuning loop. Woken by a pulse, it powers its analog half up,
+counts the phase steps of a current-starved ring over a 16 us window of the host's 4 MHz clock, decodes the
+ring's taps into fine bits (tab decoding), lands a 14-bit raw code within 25 us and falls back to leakage.
+The ring's current comes from a beta-multiplier reference whose current rises with temperature (nfet
+mobility falls), so the code rises about 0.3-0.45 %/C. Supply 1.62-1.98 V, 0-100 C.
+
+## Block diagram
+
+```
+ VDD ─┬────────────────────────────────────────────────────┐  always-on: conversion control (SystemVerilog)
+      │                                                    │  clk (4 MHz) rst_n wake    code[13:0] valid done err
+  mrt_header: pfet_01v8 16/0.5 switch + driver <── pd ─────┤  clock gated while idle but for the wake synchroniser
+      │ VDDA (switched; clamped to VSS while pd = 1)       │
+  mrt_bias: beta multiplier (K = 4, res_high_po),          │
+            start-up branch ── pb ──┬── mrt_ready ── rdy ──┤
+                                    │                      │  boundary: kit isolation cells on VDD
+  mrt_core ┌ mrt_ring: 15 stages on one rail fed by ───────┤  (lpflow_inputiso0p, SLEEP = pd), first cell
+           │   a unit copy of pb   <── ring_en             │  of every VDDA -> VDD net
+           ├ mrt_restore: 15 full-swing restorers ── ta, tb┤
+           └ mrt_latch: 15 phase latches <── strobe ── q ──┴─> counters A, B (9 bit, sticky carry); tab decoder
+```
+Each analog block is one hand-written SPICE subcircuit in spice/ with its equation and the reason for each
+size in its header; mrt_core and mrt_analog are the levels above, with the estimated wire loads and the
+isolation cells. The control is in rtl/ (mrt_ctrl and its parts) and runs in ngspice through d_cosim
+(Icarus) with bridges given real edges, its outputs driving kit cells on VDD (bench/mrt_ctrl_io.spice).
+
+## Results
+
+RESULTS_TABLE
+
+Figures from `signoff run signoff/mamringtherm.toml` (RUN_NAME), all on the schematic: nothing is drawn or
+extracted yet, and rows judged on the extracted core or on the model stay open (signoff/pending).
+The run's verdict line is VERDICT_LINE.
+
+![One conversion at typical](docs/conv_tt.png)
+
+The conversion at typical (tt, 1.8 V, 27 C; schematic), from `make plot`: pd falls, VDDA rises, rdy comes,
+the ring runs 64 clock periods, the strobe latches the taps and done marks the code.
+
+## Use
+
+    make conv     the main job: one conversion of the whole macro at typical (signoff sim ... conv --corner tt)
+    make test     the tests, what CI runs (.ci/run): the measurement scripts' and the control's short tests,
+                  then `signoff run` on every configuration in signoff/
+    make plot     docs/conv_tt.png from a fresh conversion at typical
+    make bench B=NAME C=CORNER    one bench at one corner while designing
+
+`signoff` is the project's sign-off tool and the project needs it (with ngspice 45 and its Icarus bridge,
+Icarus Verilog, Python 3 and the SKY130 kit under $PDK_ROOT). Its last line is the verdict: only
+SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is on the pending list, signoff/pending.
+
+## Ports (mrt_top)
+| port | dir | meaning |
+|---|---|---|
+| VDD, VSS | supply | 1.62-1.98 V, the only supply |
+| clk | in | 4 MHz reference; defines the window; gated inside while idle |
+| rst_n | in | asynchronous reset; forces power-down |
+| wake | in | a rising edge of any width requests one conversion; captured asynchronously; a request while busy is kept and served next |
+| code[13:0] | out | raw code: phase steps from ring start to strobe; held until the next code; saturates at all ones |
+| valid | out | high once a code has landed since reset |
+| done | out | one clk period high when a new code lands |
+| err | out | high when the last request failed (bias-ready timeout, 24 cycles); code keeps its old value |
+
+## Files
+- spice/: the analog blocks, one subcircuit a file (leaves: mrt_header, mrt_bias, mrt_ready, mrt_ring,
+  mrt_restore, mrt_latch; levels above: mrt_core, mrt_analog).
+- rtl/: the conversion control; bench/mrt_ctrl_io.spice: its co-simulation harness for ngspice.
+- bench/: plain ngspice decks, one per row (conv, ramp, pd, tc, supply, bias, rewake) and the core's block
+  bench; steps.py (the step count on the ring's own waveform) and slopes.py (tc and supply slopes), with
+  their tests in tests/.
+- signoff/: the configuration (mamringtherm.toml), an unchanged copy of the locked limits, and the pending list.
+- docs/failures.md: each design failure met (cause, fix); docs/review.md: the project's review table.

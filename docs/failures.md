@@ -1,0 +1,84 @@
+# Design failures met, and what changed
+
+Dated one-paragraph notes: what failed, why, what changed. Figures name the run that showed them; all are
+schematic (no block is drawn yet).
+
+## 2026-12-23
+
+**Starved ring: the starving devices, not the current, set the delay.** A first 15-stage ring with a
+per-stage starving pair of the reference's unit size (20-40 um^2 of gate) ran with a stage delay of
+~0.25 ns at a 3 uA starving current, where ~4 ns was expected (a probe deck, tt). Cause: the idle starving
+device falls into triode and its channel charge (~100-170 fF against a ~20 fF tap) is dumped onto the
+output when the stage switches, so the delay no longer follows the current. Fix: one unit pfet_01v8_lvt
+copy of pb feeds a rail shared by all stages and held by a MIM capacitor; the rail settles where the ring
+draws exactly the fed current, td = C_tap V_ring / (2 I_u) (mrt_ring's header comment).
+
+**Reference temperature coefficient under the aim at 90-100 C.** I_u's local coefficient on the 90-100 C
+step is 0.24-0.29 %/C over the five corners (operating-point sweep of mrt_bias, 0-100 C in 10 C steps),
+against an aim of 0.35 %/C. Cause: the K side runs each unit at I_u/4, in moderate inversion, where the
+current partly follows kT/q; res_high_po takes another 0.14 %/C. Units of W/L 1/10 or 1/20 in the same bin
+gained ~0.03 %/C and lost headroom at ss, 1.62 V. Not changed in the reference: the shared-rail ring adds
+its own coefficient (V_ring falls ~1.2 mV/K as thresholds fall), and the tc bench's figure for reference and
+core together is the one judged.
+
+**Reference start-up slow under a heavy gate load.** With 30 unit nfets on nb and 30 unit pfets on pb (a
+per-stage starving ring's load) the reference settled to 1% in 6.6-16 us (bias bench, nload = 30, all five
+corners). Cause: ~7 pF on pb and ~3.5 pF on nb inside the beta multiplier's positive-feedback loop (loop
+gain ~2/3, time constant ~3 us). Fix: the shared-rail ring loads pb with one unit pfet and leaves nb free:
+1.1-3.0 us (bias bench, nload = 1).
+
+**Reference start-up overshoot.** A 0.42/1 injector overshot to 3-5 x I_u and settled to 1% in 2.8 us at tt.
+Cause: it pulled pb to ~0.25 V before the sense inverter released it. Fix: a weak 0.5/15 injector (1.2 us).
+
+**Ready flag high on a fast VDDA step with the reference off.** rdy rose within 10 ns of a 10 ns VDDA step
+(bias bench (a), tt). Cause: the floor chain's forming channels lifted the comparator node to 1.28 V, and the
+output inverter's input started at 0. Fix: a 0.2 pF MIM on the comparator node and 34 fF from VDDA to the
+output inverter's input.
+
+**Stale ready after a clamp and re-power (sf).** rdy rose ~80 ns after VDDA came back with the reference off
+(bias bench (a), sf). Cause: the clamp left the comparator node at ~0.45 V and the floor chain's nodes
+dumped their charge into it on re-power. Fix: a power-on pulse (~0.3 us) gating a keeper on that node, and a
+first inverter skewed up; rdy then stays under 0.3 mV while the current is under 20% (all five corners,
+VDDA edges of 10 ns to 1 us).
+
+**nfet_01v8 0.42/20 has no DC solution near Vds = 0 at ss.** The floor chain stopped every operating point at
+ss. Cause: that model bin at the ss corner. Fix: w = 0.5 in the floor and power-on chains.
+
+**Restorer pull-up bin at ss.** A pfet_01v8_hvt 0.42/0.5 pull-up conducted 70 nA at Vsg = 0 at ss, 0 C (DC
+sweep of the device). Fix: l = 1.5, a bin checked monotonic at every corner.
+
+**Phase latch did not write a 1 at ss, 0 C, 1.62 V.** latch_ok = 0 in the core bench. Cause: a minimum
+transmission gate against a keeper of L = 1 um. Fix: gate twice minimum width, keeper L = 2 um; the write
+takes 0.2-0.5 ns at the crossings.
+
+**Restored rising and falling taps with unequal delays.** Rising minus falling delay 1.6 ns at tt and ~2.8 ns
+at ff 100 C 1.98 V (core bench), against td ~ 5 ns: alternate fine steps long and short, and with a
+difference near td, taps would switch in pairs and half the phase codes would vanish. Cause: the restorer's
+first stage tripped above the taps' mid-swing. Fix: input nfet 3 x minimum width, output inverter tripping
+high; 0.5-1.5 ns left over the corners. The strobe sweep that shows every phase code on the extracted core
+is still to be built (signoff/pending, phase_sweep).
+
+**Restorer bank current at ff, 100 C, 1.98 V: 15.0 uA.** Cause: crowbar through the pull-up while slow taps
+pass the trip point. Fix: pull-up l = 1.5 (11.6 uA there, 2.5 uA at tt; core bench).
+
+**Ring feed slightly out of saturation at ss, 0 C, 1.62 V.** Ring current 1.95 uA against a 2 uA fixture (core
+bench). Fix (partial): ring pfet 1.8/0.6, rail 40-60 mV lower; ~1.5% of the current is lost there.
+
+**The step count counted noise while the domain was off.** steps.py found three windows in one conversion
+(conv, tt): with VDDA at 0 V, en and strobe at microvolts crossed VDDA/2, also near 0. Fix: crossings count
+only while VDDA is above half its largest value; a test with that case was added.
+
+**Conversion bench far over its run-time plan.** The first whole-macro conversion took 470 s on one thread
+(conv, tt; 57k time points, 265k Newton iterations) against the plan's 45 s (the design review, R13). Cause:
+ngspice cuts trtol from 7 to 1 when XSPICE devices are present, which multiplied the time points; 2558
+equations (~480 transistors, a third of them in the 18 isolation cells). Fix (partial): xtrtol = 7 and
+reltol = 3e-3 in the conversion decks: ~110 s, the code within 0.2% of the slow run, still judged against
+the ring's own waveform in the same run. Still over the plan; CI's run time is recorded in docs/review.md.
+
+**Power-down current read negative.** i_pd_na = -3.7 nA (pd, tt): the charge integrated over 1 us after a
+run carrying tens of uA was within the integration error. Fix: reltol 1e-5, abstol 1e-15 in the pd deck:
+0.21 nA at tt.
+
+**Frequency benches measured before the ring had settled.** The tc and supply benches took the period over
+rises 2-8 after the start (~0.4-1.4 us), where it was still ~6% short of its settled value (conv, tt: period
+150 ns at the start, 159-160 ns from ~2 us on). Fix: rises 20-30, from ~2.5 us after the start.
