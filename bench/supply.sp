@@ -10,7 +10,8 @@
 * dcode_dmv (steps per mV) and dcode_dc (steps per C).
 .include spice/mrt_core.spice
 .include spice/mrt_analog.spice
-Vdd vdd 0 1.8
+* the supply starts at the corner's value; the runs below set it to each value of the sweep
+Vdd vdd 0 {vdd}
 * -- pd, ring_en and strobe as the control drives them: sources with real edges (2 ns) through 200 ohm into
 *    kit buffers on VDD (sky130_fd_sc_hd__buf_2 as transistors)
 Vpd pd_src 0 pwl(0 0 1 0)
