@@ -39,7 +39,7 @@ isolation cells. The control is in rtl/ (mrt_ctrl and its parts) and runs in ngs
 | wake_time_ramp, after a supply ramp from 0 V | <= 25 us | 19.0 us (ss) | met, schematic |
 | ring_tc, smallest local TC over 0-100 C | >= 0.25 %/C | 0.274 %/C (ss, 1.62 V) | met on the schematic; judged on the extracted core (pending) |
 | resolution, steps per window at 0 C, 1.62 and 1.98 V | >= 1600 | 2495 (ss, 1.98 V) | met on the schematic; judged on the extracted core (pending) |
-| supply_sensitivity at 27 C | <= 0.4 C/mV | 0.031 C/mV (sf) | met, schematic (supply bench, each corner) |
+| supply_sensitivity at 27 C | <= 0.4 C/mV | 0.031 C/mV (sf) | met, schematic |
 | cal_error after the one-point correction | <= 5 C | - | not measured: the model is not built (pending) |
 | model_agreement | <= 1 % | - | not measured: the model is not built (pending) |
 | bias_startup | >= 1 | 1 at every corner | met, schematic |
@@ -48,13 +48,11 @@ isolation cells. The control is in rtl/ (mrt_ctrl and its parts) and runs in ngs
 | ready_stuck (own row): rdy with the start-up branch cut | <= 0.3 V | 14 uV (ff) | met, schematic |
 | rewake_repeat / rewake_function (own rows): kept request | <= 0.25 % / <= 2 steps | 0.03 % / 1 step (tt) | met, schematic |
 
-Figures from one run of `make test` (`signoff run signoff/mamringtherm.toml`, every bench at the five
-corners tt, ss 1.62 V 0 C, ff 1.98 V 100 C, sf, fs, and 30 mismatch samples) on a clean clone, 2026-12-23,
-26 minutes on 8 cores; the supply row from `signoff sim ... supply` at each of the five corners after its
-deck was mended (the run above refused it: its deck did not start from the corner's supply). All figures are
-schematic (transistors with junction areas and estimated wire loads): nothing is drawn or extracted yet, and
-the rows judged on the extracted core or on the model stay open in signoff/pending. That run's verdict was
-SIGNOFF FAIL for the supply deck alone; every other failing item was on the pending list (SIGNOFF OPEN).
+Figures from `.ci/run` (`make test`: `signoff run signoff/mamringtherm.toml`, every bench at the five
+corners tt, ss 1.62 V 0 C, ff 1.98 V 100 C, sf, fs, and 30 mismatch samples) on a clean clone with an empty
+HOME, 2026-12-23: 22 minutes on 8 cores, verdict SIGNOFF OPEN (every failing item is on the pending list).
+All figures are schematic (transistors with junction areas and estimated wire loads): nothing is drawn or
+extracted yet, and the rows judged on the extracted core or on the model stay open in signoff/pending.
 
 ![One conversion at typical](docs/conv_tt.png)
 
