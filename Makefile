@@ -2,7 +2,7 @@
 #   make conv    the main job: one conversion of the whole macro at typical (tt, 1.8 V, 27 C)
 #   make test    what CI runs: the measurement's and the control's short tests, then `signoff run` on
 #                every configuration in signoff/ (only SIGNOFF PASS is signed off)
-#   make plot    docs/conv_tt.png from a fresh conversion at typical
+#   make plot    doc/conv_tt.png from a fresh conversion at typical
 #   make bench B=NAME [C=tt]   one bench at one corner while designing
 
 SHELL   := /bin/bash
@@ -14,7 +14,10 @@ CTRL_RTL := rtl/mrt_clkgate.sv rtl/mrt_sync2.sv rtl/mrt_coarse.sv rtl/mrt_tapdec
 VVP     := build/mrt_ctrl.vvp
 C       ?= tt
 
-.PHONY: all conv test test-steps test-ctrl signoff bench plot clean
+.PHONY: all conv test test-steps test-ctrl signoff bench plot clean layout crossings
+
+LEAVES  := mrt_ring mrt_restore mrt_latch
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 all: $(VVP)
 
@@ -29,6 +32,36 @@ conv: $(VVP)
 bench: $(VVP)
 	signoff sim $(CONFIG) $(B) --corner $(C)
 
+# the drawn core: one short Magic script a leaf, GDS under build/layout/ (never committed)
+layout: $(LEAVES:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && rm -f $*.gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "layout: $@ was not written (build/layout/$*.log)"; exit 1; }
+
+# the crossings of the specification's ranges, once, outside CI: tc at every device corner with each resistor
+# and capacitor corner; bias, pd, tc and one conversion at each crossing (at its own supply and temperature)
+XCONF    := crossings/crossings.toml
+XOUT     := build/crossings
+RESCORNS := tt,tt_rl,tt_rh,ss_rl,ss_rn,ss_rh,ff_rl,ff_rn,ff_rh,sf_rl,sf_rn,sf_rh,fs_rl,fs_rn,fs_rh
+CROSSES  := ss_cold_hv:0:1.98 ff_hot_lv:100:1.62 \
+            ss_rl_0c_lv:0:1.62 ss_rl_0c_hv:0:1.98 ss_rl_100c_lv:100:1.62 ss_rl_100c_hv:100:1.98 \
+            ff_rh_0c_lv:0:1.62 ff_rh_0c_hv:0:1.98 ff_rh_100c_lv:100:1.62 ff_rh_100c_hv:100:1.98
+comma    := ,
+space    := $(subst ,, )
+XNAMES   := $(subst $(space),$(comma),$(strip $(foreach c,$(CROSSES),$(word 1,$(subst :, ,$(c))))))
+
+crossings: $(VVP) layout
+	@mkdir -p $(XOUT)
+	signoff sim $(XCONF) tc --corner $(RESCORNS),$(XNAMES) --samples 0 -j 8 --out $(XOUT)/tc > $(XOUT)/tc.log 2>&1
+	signoff sim $(XCONF) bias pd --corner $(XNAMES) --samples 0 -j 8 --out $(XOUT)/blocks > $(XOUT)/blocks.log 2>&1
+	echo $(CROSSES) | tr ' ' '\n' | xargs -P 8 -I{} sh -c 'set -- $$(echo {} | tr : " "); \
+	  signoff sim $(XCONF) conv --corner $$1 --at temp=$$2 --at vdd=$$3 --samples 0 --out $(XOUT)/conv_$$1 \
+	  > $(XOUT)/conv_$$1.log 2>&1'
+	$(PYTHON) crossings/table.py $(XOUT)/*.log > $(XOUT)/table.md
+	cat $(XOUT)/table.md
+
 test: test-steps test-ctrl signoff
 
 test-steps:
@@ -38,7 +71,7 @@ test-steps:
 test-ctrl:
 	sh tests/ctrl/run.sh
 
-signoff: $(VVP)
+signoff: $(VVP) layout
 	@set -e; for c in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  echo "== signoff run $$c"; signoff run $$c; done
 
@@ -49,7 +82,7 @@ build/venv/bin/python:
 
 plot: $(VVP) build/venv/bin/python
 	signoff sim $(CONFIG) conv --corner tt --samples 0 --at temp=27
-	build/venv/bin/python bench/plot_conv.py $$(dirname $$(ls build/signoff/mamringtherm.sim.conv/spec/conv/tt*/seq.txt | head -1)) docs/conv_tt.png
+	build/venv/bin/python bench/plot_conv.py $$(dirname $$(ls build/signoff/mamringtherm.sim.conv/spec/conv/tt*/seq.txt | head -1)) doc/conv_tt.png
 
 clean:
 	rm -rf build spec

@@ -6,7 +6,10 @@
 *   (b) slow ramp: VDDA 0 -> vdd over 20 us from 0.5 us;
 *   (c) forced start: constant supply, started by .ic at the operating point (nb, pb as stated below);
 *   (d) stuck: mrt_bias_core alone (start-up branch cut) with mrt_ready, constant supply, started by .ic
-*       at zero current (nb = 0, pb = VDDA); rdy must stay 0.
+*       at zero current (nb = 0, pb = VDDA); rdy must stay 0;
+*   (e) trip: mrt_ready alone, its pb from a unit pfet diode fed by a bench current, swept in DC from
+*       0.02 to 4 uA after the transient (nb, unused by the detector, at VSS); the current at which rdy
+*       rises is its trip point.
 * Supplies are sources with 10 ns edges through 100 ohm (the order of the header's on-resistance). The
 * isolation cell after rdy sits on the always-on VDD, a constant {vdd} through 100 ohm.
 * Loads on pb and nb: the ring's starving devices, nload unit pfets and nload unit nfets as saturated mirror
@@ -27,6 +30,7 @@
 *   stuck_rdy_max_v (d): largest rdy after the first microsecond
 *   rdy_false_max_v (a): largest rdy while VDDA is above 90% and the current is still under 20% of (c)'s,
 *                   after the first step and after the re-power: a false or stale 1
+*   rdy_trip_ratio  (e): the copied current at which rdy rises, over (c)'s current
 *   rdy_ok          1 when rdy in (a) ends above 90% of VDD, (d)'s largest rdy is under 10% of VDD and so is
 *                   rdy_false_max_v, else 0
 * The averages are preset to failing values before they are measured; the times come from vector arithmetic
@@ -127,10 +131,24 @@ CWd_rdyo rdyd_o 0 10f
 * stated state: zero current
 .ic v(nbd)=0 v(pbd)={vdd}
 
+* ---------------- (e) trip point of the ready detector ----------------
+Vse se 0 {vdd}
+Rse se ve 100
+Voe soe 0 {vdd}
+Roe soe vone 100
+XPe pbe pbe ve ve sky130_fd_pr__pfet_01v8_lvt w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vame pbe pbi 0
+Ie pbi 0 0
+Xe_rdy ve 0 pbe 0 rdye mrt_ready
+Xe_iso rdye 0 0 0 vone vone rdye_o sky130_fd_sc_hd__lpflow_inputiso0p_1
+CWe_pb pbe 0 15f
+CWe_rdy rdye 0 8f
+CWe_rdyo rdye_o 0 10f
+
 .option method=gear
 .control
 set num_threads=1
-save v(sc) v(va) v(rdya) v(rdyd) i(vama) i(vamb) i(vamc) i(vibc) i(virc)
+save v(sc) v(va) v(rdya) v(rdyd) v(rdye) v(ve) i(vame) i(vama) i(vamb) i(vamc) i(vibc) i(virc)
 tran 2n 40u 0 5n
 
 * -- the forced start's current, the reference of every start-up figure
@@ -176,6 +194,14 @@ let rdy_false_max_v = vecmax(v(rdya) * low)
 
 let rdy_ok = (rdya_end gt 0.9*vddv) and (stuck_rdy_max_v lt 0.1*vddv) and (rdy_false_max_v lt 0.1*vddv)
 
+
+* (e): the swept current where rdy first passes VDD/2 (a sweep that never trips reads its end, 4 uA)
+dc Ie 0.02u 4u 0.01u
+let itrip = vecmin(i(vame) + 1 * (v(rdye) lt 0.5 * v(ve)))
+let itrip = itrip - (itrip gt 4e-6) * (itrip - 4e-6)
+setplot tran1
+let rdy_trip_ratio = dc1.itrip / ic
+
 let i_ref_ua = ic*1e6
 let i_bias_ua = ibias*1e6
 let i_ready_ua = iready*1e6
@@ -187,6 +213,7 @@ echo "t_start_us = $&t_start_us"
 echo "t_rdy_us = $&t_rdy_us"
 echo "stuck_rdy_max_v = $&stuck_rdy_max_v"
 echo "rdy_false_max_v = $&rdy_false_max_v"
+echo "rdy_trip_ratio = $&rdy_trip_ratio"
 echo "rdy_ok = $&rdy_ok"
 .endc
 .end

@@ -3,8 +3,8 @@
 * The macro (analog half as transistors, conversion control in Icarus through d_cosim) is woken once from
 * reset; the code it lands is compared with the phase steps counted on the ring's own waveform between the
 * ring's start (en at the ring) and the latches' capture (strobe at the latches), by bench/steps.py.
-* Figures: code, t_wake_us (pd falling at the header to done rising), i_active_ua (mean current of the
-* analog half from pd falling to done rising), and from steps.py: steps, code_error_steps.
+* Figures: code, t_wake_us (the wake pin's edge to done rising), t_pd_done_us (pd falling at the header to
+* done rising), i_active_ua (mean current of the analog half from pd falling to done rising), and from steps.py: steps, code_error_steps.
 *
 * -- levels above the listed leaves, and the control's co-simulation harness
 .include spice/mrt_core.spice
@@ -29,7 +29,7 @@ Xana vdd_ana 0 pd ring_en strobe rdy q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q
 
 .control
 set num_threads=1
-save v(vdd) v(rdy) v(pd) v(done) v(valid) v(err) v(xana.vdda) v(ring_en) v(strobe) i(vana) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(xana.xcore.ph0) v(xana.xcore.ph1) v(xana.xcore.ph2) v(xana.xcore.ph3) v(xana.xcore.ph4) v(xana.xcore.ph5) v(xana.xcore.ph6) v(xana.xcore.ph7) v(xana.xcore.ph8) v(xana.xcore.ph9) v(xana.xcore.ph10) v(xana.xcore.ph11) v(xana.xcore.ph12) v(xana.xcore.ph13) v(xana.xcore.ph14)
+save v(vdd) v(wake_in) v(rdy) v(pd) v(done) v(valid) v(err) v(xana.vdda) v(ring_en) v(strobe) i(vana) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(xana.xcore.ph0) v(xana.xcore.ph1) v(xana.xcore.ph2) v(xana.xcore.ph3) v(xana.xcore.ph4) v(xana.xcore.ph5) v(xana.xcore.ph6) v(xana.xcore.ph7) v(xana.xcore.ph8) v(xana.xcore.ph9) v(xana.xcore.ph10) v(xana.xcore.ph11) v(xana.xcore.ph12) v(xana.xcore.ph13) v(xana.xcore.ph14) v(xana.xcore.xring.vp)
 * timestep control: XSPICE devices make ngspice cut trtol to 1 (seven times tighter); 7 is its usual value.
 * reltol 3e-3 moves the code by under 0.2% against 1e-3 (runs at tt) and halves the run time; the code is
 * judged against the ring's own waveform in the same run.
@@ -39,16 +39,19 @@ let vh = v(vdd)[0]/2
 let len = length(time)
 * - the code lands on done and is held: read it at the end
 let code = (v(code0)[len-1] gt vh)*1 + (v(code1)[len-1] gt vh)*2 + (v(code2)[len-1] gt vh)*4 + (v(code3)[len-1] gt vh)*8 + (v(code4)[len-1] gt vh)*16 + (v(code5)[len-1] gt vh)*32 + (v(code6)[len-1] gt vh)*64 + (v(code7)[len-1] gt vh)*128 + (v(code8)[len-1] gt vh)*256 + (v(code9)[len-1] gt vh)*512 + (v(code10)[len-1] gt vh)*1024 + (v(code11)[len-1] gt vh)*2048 + (v(code12)[len-1] gt vh)*4096 + (v(code13)[len-1] gt vh)*8192
-* - wake-up time: pd released at the header (falling) to done rising
+* - wake-up time: the wake pin's edge (before the input buffer) to done rising; pd falling to done apart
+meas tran t_wk when v(wake_in)=$&vh rise=1
 meas tran t_pd when v(pd)=$&vh fall=1
 meas tran t_done when v(done)=$&vh rise=1
-let t_wake_us = (t_done - t_pd)*1e6
+let t_wake_us = (t_done - t_wk)*1e6
+let t_pd_done_us = (t_done - t_pd)*1e6
 meas tran q_ana integ i(vana) from=t_pd to=t_done
 let i_active_ua = q_ana/(t_done - t_pd)*1e6
 let valid_end = v(valid)[len-1] gt vh
 let err_end = v(err)[len-1] gt vh
 echo "code = $&code"
 echo "t_wake_us = $&t_wake_us"
+echo "t_pd_done_us = $&t_pd_done_us"
 echo "i_active_ua = $&i_active_ua"
 echo "valid = $&valid_end"
 echo "err = $&err_end"
@@ -56,6 +59,7 @@ echo "err = $&err_end"
 let en = v(ring_en)
 let strobe = v(strobe)
 let vdda = v(xana.vdda)
+let vring = v(xana.xcore.xring.vp)
 let ph0 = v(xana.xcore.ph0)
 let ph1 = v(xana.xcore.ph1)
 let ph2 = v(xana.xcore.ph2)
@@ -73,7 +77,7 @@ let ph13 = v(xana.xcore.ph13)
 let ph14 = v(xana.xcore.ph14)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt en strobe vdda ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14
+wrdata waves.txt en strobe vdda vring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14
 * - the sequence, for the datasheet's plot (make plot)
 let pd = v(pd)
 let rdy = v(rdy)

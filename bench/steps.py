@@ -3,10 +3,11 @@
 
 A phase step is one threshold crossing of one tap: with N taps the ring makes 2N steps per period, and
 the decoded code counts exactly these from the ring's start (en rising) to the phase latches' capture
-(strobe rising). The threshold is half of VDDA at each sample, so a drooping supply moves it with the taps.
+(strobe rising). The taps swing from VSS to the ring's rail, not to VDDA, so a tap's threshold is half of the
+rail at each sample (the taps' own mid-swing); en and strobe, driven from full-swing logic, are taken at VDDA/2.
 
 Input: an ngspice `wrdata` file written with `set wr_singlescale` and `set wr_vecnames`, whose columns are
-time, then vectors whose names end in en, strobe, vdda and ph0 ... ph<N-1> (any hierarchical prefix,
+time, then vectors whose names end in en, strobe, vdda, vring (the ring's rail) and ph0 ... ph<N-1> (any hierarchical prefix,
 e.g. v(xana.xcore.ph3)). One window is counted for every rising edge of en, up to the next rising edge of
 strobe; the i-th window's count is printed as steps (i = 1) or steps<i> (i > 1). Crossings count only while
 VDDA is above half its largest value: with the domain off, its threshold sits in the noise.
@@ -69,7 +70,7 @@ def pick_columns(names, cols):
         if b in by:
             raise MeasureError(f"two columns end in {b}")
         by[b] = col
-    for need in ("en", "strobe", "vdda"):
+    for need in ("en", "strobe", "vdda", "vring"):
         if need not in by:
             raise MeasureError(f"no column ending in {need}")
     taps = sorted((int(k[2:]), v) for k, v in by.items() if re.fullmatch(r"ph\d+", k))
@@ -77,7 +78,7 @@ def pick_columns(names, cols):
         raise MeasureError("no tap columns ph0 ... ph<N-1>")
     if [k for k, _ in taps] != list(range(len(taps))):
         raise MeasureError("tap columns are not ph0 ... ph<N-1> without gaps")
-    return by["en"], by["strobe"], by["vdda"], [v for _, v in taps]
+    return by["en"], by["strobe"], by["vdda"], by["vring"], [v for _, v in taps]
 
 
 def awake(vdda):
@@ -118,8 +119,9 @@ def windows(t, en, strobe, vdda):
     return out
 
 
-def count_steps(t, taps, vdda, start, end):
-    """Threshold crossings of all taps, either direction, at times in (start, end], while VDDA is up."""
+def count_steps(t, taps, vdda, vring, start, end):
+    """Crossings of half the ring's rail by all taps, either direction, at times in (start, end], while VDDA
+    is up."""
     up = awake(vdda)
     lo = next((i for i in range(len(t)) if t[i] > start), len(t))
     hi = next((i for i in range(1, len(t)) if t[i - 1] > end), len(t))
@@ -128,8 +130,8 @@ def count_steps(t, taps, vdda, start, end):
         for i in range(max(1, lo), hi):
             if not (up[i - 1] and up[i]):
                 continue
-            a = v[i - 1] - vdda[i - 1] / 2
-            b = v[i] - vdda[i] / 2
+            a = v[i - 1] - vring[i - 1] / 2
+            b = v[i] - vring[i] / 2
             if (a < 0) == (b < 0):
                 continue
             tc = t[i - 1] + (t[i] - t[i - 1]) * (-a) / (b - a)
@@ -140,9 +142,9 @@ def count_steps(t, taps, vdda, start, end):
 
 def steps_of(path):
     names, cols = read_waves(path)
-    en, strobe, vdda, taps = pick_columns(names, cols)
+    en, strobe, vdda, vring, taps = pick_columns(names, cols)
     t = cols[0]
-    return [count_steps(t, taps, vdda, s, e) for s, e in windows(t, en, strobe, vdda)]
+    return [count_steps(t, taps, vdda, vring, s, e) for s, e in windows(t, en, strobe, vdda)]
 
 
 def printed_codes(log_path, count):

@@ -1,8 +1,5 @@
 `timescale 1ns/1ps
-// Coarse period counter: 9 bits clocked by one restored ring tap, with a
-// sticky carry (design review R4). 511 x 30 + 29 = 15359 still fits the 14-bit
-// code; once the count wraps, the carry stays set and the code saturates
-// instead of reading coldest. Held cleared (asynchronously) while clr_n = 0.
+// Coarse period counter: 9 bits on one restored ring tap, with a sticky carry.
 module mrt_coarse (
     input  logic       tick,   // restored tap: one rising edge per ring period
     input  logic       clr_n,  // asynchronous clear, from a flop (glitch-free)

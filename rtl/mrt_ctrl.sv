@@ -1,32 +1,5 @@
 `timescale 1ns/1ps
-// mrt_ctrl: conversion control of the delay-line temperature sensor.
-//
-// Sequence (the plan, Conversion, and the wake-up budget), in rising clk edges:
-//   IDLE    pd = 1. A wake edge sets the capture flop at once (design review
-//           R10); two flops on the free clk synchronise it, and the request is
-//           accepted on the next edge, once pd has been 1 for at least 4 edges.
-//   POWER   pd = 0. Waits for rdy, synchronised by two flops that are held
-//           cleared while pd = 1, so each conversion waits for a fresh rdy.
-//           If rdy has not been seen by the 24th edge (R11): err = 1, no done,
-//           code and valid unchanged, back to IDLE.
-//   SETTLE  4 edges; the coarse counters stay cleared, after the isolation
-//           cells opened with pd = 0 (R1).
-//   COUNT   ring_en rises and the counters are released on one edge; 64 edges
-//           later strobe rises (the phase latches capture the taps) and the
-//           counters are sampled on that edge.
-//   DECODE  edge 1: the latched taps are decoded to the phase p; edge 2: the
-//           code lands, done is high for one clk period, valid = 1, err = 0,
-//           and pd = 1, ring_en = 0, strobe = 0 again (IDLE).
-// While idle only the wake capture flop, the request synchroniser and the clock
-// gate's latch see clk; all else runs on a gated clock (R9), enabled while
-// busy, while a request is synchronised, and for the first 3 edges after pd
-// rises (after a conversion, a timeout or the reset).
-//
-// code = steps of the ring from its start to the strobe (R1): counter A counts
-// ta (rising at steps 2N, 4N, ...), counter B counts tb (steps N, 3N, ...),
-// N = 15; the counter chosen is the one that did not switch near the strobe:
-//   p in [8, 22] -> 30 A + p;  p in [0, 7] -> 30 B + p;  p in [23, 29] -> 30 (B - 1) + p.
-// The code saturates at 16383 when the chosen counter's sticky carry is set (R4).
+// Conversion control of the delay-line temperature sensor: wake, power, window count and tab decoding.
 module mrt_ctrl (
     input  logic        clk,      // 4 MHz reference, free-running
     input  logic        rst_n,    // asynchronous reset: forces power-down
@@ -51,7 +24,7 @@ module mrt_ctrl (
     state_t state;
 
     logic [6:0]  timer;            // clk periods in the current state
-    logic [2:0]  hold;             // edges seen with pd = 1 (thermometer)
+    logic [3:0]  hold;             // edges seen with pd = 1 (thermometer)
     logic        ack;              // request accepted: clears the capture flop
     logic        cnt_run;          // releases the coarse counters
     logic        req, req_s, rdy_s, gclk;
@@ -72,7 +45,7 @@ module mrt_ctrl (
     mrt_sync2 u_req_sync (.clk(clk), .clr_n(rst_n), .d(req), .q(req_s));
 
     // ---- gated clock
-    wire gate_en = (state != IDLE) | req_s | ~hold[2];
+    wire gate_en = (state != IDLE) | req_s | ~hold[3];
     mrt_clkgate u_cg (.clk(clk), .en(gate_en), .gclk(gclk));
 
     // ---- ready synchroniser, cleared while pd = 1 (pd is set by rst_n)
@@ -131,11 +104,13 @@ module mrt_ctrl (
             done <= 1'b0;
             case (state)
                 IDLE: begin
-                    hold <= {hold[1:0], 1'b1};
-                    if (req_s && hold[2]) begin
+                    hold <= {hold[2:0], 1'b1};
+                    // accepted only after 4 whole periods with pd = 1, after a short reset too
+                    if (req_s && hold[3]) begin
                         state <= POWER;
                         pd    <= 1'b0;
                         ack   <= 1'b1;
+                        err   <= 1'b0;                 // each timeout then gives a new edge
                         timer <= '0;
                     end
                 end

@@ -1,11 +1,5 @@
 `timescale 1ns/1ps
-// mrt_ctrl_cosim: mrt_ctrl with one input and one output vector, for ngspice's
-// d_cosim (Icarus). The harness lists the nodes MSB first:
-//   din  = {clk, rst_n, wake, rdy, ta, tb, q[14:0]}
-//   dout = {pd_n, ring_en, strobe, done, valid, err, code[13:0]}
-// pd leaves inverted (the harness inverts it back): d_cosim starts every output
-// at 0 before the reset has been evaluated, and the analog blocks must see
-// pd = 1 from the operating point on.
+// mrt_ctrl with one input and one output vector for ngspice d_cosim; pd leaves inverted.
 module mrt_ctrl_cosim (
     input  logic [20:0] din,
     output logic [19:0] dout

@@ -1,6 +1,5 @@
 `timescale 1ns/1ps
-// Two-flop synchroniser with an asynchronous clear (active low).
-// A 0 -> 1 change of d appears on q after two rising edges of clk.
+// Two-flop synchroniser with an asynchronous clear.
 module mrt_sync2 (
     input  logic clk,
     input  logic clr_n,  // asynchronous clear of both flops

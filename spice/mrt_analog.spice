@@ -1,21 +1,9 @@
-* mrt_analog -- the analog half of the macro: header, reference, ready detector, core, and the
-* boundary isolation cells on VDD.
-*
-* Ports: VDD VSS (the macro's only supply), pd ring_en strobe (from the conversion control's kit buffers
-* on VDD), rdy_o q0_o ... q14_o ta_o tb_o (to the conversion control).
-* Every net that leaves the switched domain (VDDA) for the always-on one (VDD) passes a kit isolation cell
-* first, sky130_fd_sc_hd__lpflow_inputiso0p_1 (X = A and not SLEEP, SLEEP = pd): while pd = 1 the control's
-* inputs sit at 0 whatever VDDA does (the plan, Power domains and isolation; the design review, R7).
-* Wire loads (plain C, estimates, not circuit capacitors):
-*   pb, nb: the reference sits beside the core, ~100 um of metal 1/2 at ~0.15 fF/um -> 15 fF each;
-*   rdy: ~50 um -> 8 fF; the isolated outputs run ~60 um to the control's input pins -> 10 fF each;
-*   pd, ring_en, strobe arrive through ~60 um from the control -> 10 fF each.
 .subckt mrt_analog VDD VSS pd ring_en strobe rdy_o q0_o q1_o q2_o q3_o q4_o q5_o q6_o q7_o q8_o q9_o q10_o q11_o q12_o q13_o q14_o ta_o tb_o
 Xhdr VDD VSS pd VDDA mrt_header
 Xbias VDDA VSS pb nb mrt_bias
 Xrdy VDDA VSS pb nb rdy mrt_ready
 Xcore VDDA VSS pb nb ring_en strobe q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 ta tb mrt_core
-* -- boundary isolation, one kit cell per VDDA -> VDD net
+* boundary isolation, one kit cell per VDDA -> VDD net, SLEEP = pd
 XI_q0 q0 pd VSS VSS VDD VDD q0_o sky130_fd_sc_hd__lpflow_inputiso0p_1
 XI_q1 q1 pd VSS VSS VDD VDD q1_o sky130_fd_sc_hd__lpflow_inputiso0p_1
 XI_q2 q2 pd VSS VSS VDD VDD q2_o sky130_fd_sc_hd__lpflow_inputiso0p_1
@@ -34,7 +22,25 @@ XI_q14 q14 pd VSS VSS VDD VDD q14_o sky130_fd_sc_hd__lpflow_inputiso0p_1
 XI_ta ta pd VSS VSS VDD VDD ta_o sky130_fd_sc_hd__lpflow_inputiso0p_1
 XI_tb tb pd VSS VSS VDD VDD tb_o sky130_fd_sc_hd__lpflow_inputiso0p_1
 XI_rdy rdy pd VSS VSS VDD VDD rdy_o sky130_fd_sc_hd__lpflow_inputiso0p_1
-* -- estimated wire loads
+* wire estimates: pb, nb ~100 um; rdy ~50 um; q, ta, tb from the latches to the isolation cells ~50 um;
+* the isolated outputs and pd, ring_en, strobe ~60 um to and from the control
+CW_q0 q0 VSS 8f
+CW_q1 q1 VSS 8f
+CW_q2 q2 VSS 8f
+CW_q3 q3 VSS 8f
+CW_q4 q4 VSS 8f
+CW_q5 q5 VSS 8f
+CW_q6 q6 VSS 8f
+CW_q7 q7 VSS 8f
+CW_q8 q8 VSS 8f
+CW_q9 q9 VSS 8f
+CW_q10 q10 VSS 8f
+CW_q11 q11 VSS 8f
+CW_q12 q12 VSS 8f
+CW_q13 q13 VSS 8f
+CW_q14 q14 VSS 8f
+CW_ta ta VSS 8f
+CW_tb tb VSS 8f
 CW_pb pb VSS 15f
 CW_nb nb VSS 15f
 CW_rdy rdy VSS 8f

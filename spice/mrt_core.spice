@@ -1,12 +1,3 @@
-* mrt_core: the delay-line core: ring, restorers, phase latches, the ta/tb drivers and the estimated
-* wire loads of the nets between the leaves
-*
-* ta = restored ph14 (rises at steps 2N, 4N, ...), tb = its inverse (rises at steps N, 3N, ...): counter A
-* and counter B of the conversion control. Only the ph14 restorer output carries this extra load.
-* q0..q14, ta and tb each drive the A input of an isolation cell on VDD outside the core.
-* Leaves: mrt_ring, mrt_restore, mrt_latch (one file each); the core's own parts (wire estimates and the
-* ta/tb drivers) are in mrt_core_glue below, so that a bench can also take the core apart by leaf.
-*
 .subckt mrt_core VDDA VSS pb nb en strobe q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 ta tb
 xring VDDA VSS pb nb en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 mrt_ring
 xrest VDDA VSS ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14
@@ -17,28 +8,26 @@ xglue VDDA VSS en strobe ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 
 + r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 ta tb mrt_core_glue
 .ends mrt_core
 
-* The core's own parts. Wire estimates at ~0.15 fF/um for a slice pitch of ~5 um, with the ring folded so
-* that every stage-to-stage wire has the same length; plain capacitors, estimates of wire, not devices.
+* wires between the drawn leaves (estimates, ~0.15 fF/um) and the ta/tb drivers
 .subckt mrt_core_glue VDDA VSS en strobe ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14
 + r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 ta tb
-* tap nets: stage k to stage k+1 (~10 um, folded ring) plus the branch to restorer k (~10 um): 3 fF each.
-* Once mrt_ring is drawn, its extracted netlist carries the stage-to-stage part: this drops to ~1.5 fF.
-cw_ph0  ph0  VSS 3f
-cw_ph1  ph1  VSS 3f
-cw_ph2  ph2  VSS 3f
-cw_ph3  ph3  VSS 3f
-cw_ph4  ph4  VSS 3f
-cw_ph5  ph5  VSS 3f
-cw_ph6  ph6  VSS 3f
-cw_ph7  ph7  VSS 3f
-cw_ph8  ph8  VSS 3f
-cw_ph9  ph9  VSS 3f
-cw_ph10 ph10 VSS 3f
-cw_ph11 ph11 VSS 3f
-cw_ph12 ph12 VSS 3f
-cw_ph13 ph13 VSS 3f
-cw_ph14 ph14 VSS 3f
-* restored nets: restorer k to latch k, abutting columns (~10 um): 1.5 fF each
+* tap k to restorer k, one column up (~10 um); the stage-to-stage wires are in the ring's extraction
+cw_ph0  ph0  VSS 1.5f
+cw_ph1  ph1  VSS 1.5f
+cw_ph2  ph2  VSS 1.5f
+cw_ph3  ph3  VSS 1.5f
+cw_ph4  ph4  VSS 1.5f
+cw_ph5  ph5  VSS 1.5f
+cw_ph6  ph6  VSS 1.5f
+cw_ph7  ph7  VSS 1.5f
+cw_ph8  ph8  VSS 1.5f
+cw_ph9  ph9  VSS 1.5f
+cw_ph10 ph10 VSS 1.5f
+cw_ph11 ph11 VSS 1.5f
+cw_ph12 ph12 VSS 1.5f
+cw_ph13 ph13 VSS 1.5f
+cw_ph14 ph14 VSS 1.5f
+* restorer k to latch k, one column up (~10 um)
 cw_r0  r0  VSS 1.5f
 cw_r1  r1  VSS 1.5f
 cw_r2  r2  VSS 1.5f
@@ -54,14 +43,14 @@ cw_r11 r11 VSS 1.5f
 cw_r12 r12 VSS 1.5f
 cw_r13 r13 VSS 1.5f
 cw_r14 r14 VSS 1.5f
-* en to stage 0 and strobe to the latch bank's pulse generator, from the core's edge (~20 um): 3 fF
+* en and strobe from the core's edge (~20 um)
 cw_en     en     VSS 3f
 cw_strobe strobe VSS 3f
-* ta/tb drivers: minimum inverters; r14 sees one inverter's gate more than the other restored taps
+* ta/tb drivers: minimum inverters, so r14 carries one gate more than the other taps
 xn_tb tb r14 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp_tb tb r14 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn_ta ta tb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp_ta ta tb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* tb to ta driver (~5 um): 1 fF
+* tb to the ta driver (~5 um)
 cw_tb tb VSS 1f
 .ends mrt_core_glue

@@ -1,31 +1,18 @@
-* mrt_latch: 15 phase latches that capture the restored taps when strobe rises, then hold
-*
-* A pulse generator shared by the bank opens every slice's transmission gate for a short window after strobe
-* rises (three long-channel inverters of delay: 1.0 ns at ff, 100 C, 1.98 V; 1.4 ns at tt; 2.2 ns at ss,
-* 1.62 V; a write takes 0.2-0.5 ns there: transient of this bank driven by minimum inverters, 5 fF on each q,
-* writing both values); each slice then keeps its value in a
-* static loop while strobe stays high (until power-down). The taps are sampled when that one gate pulse
-* closes, so the capture skew between taps is that of one wire plus the restorers' spread, not of 15 clocks.
-* Outside the pulse no latch node moves while the ring runs, so the bank draws only leakage; a latch held
-* transparent through the window would toggle with every tap (~2 uA, estimate).
-* Capture instant: strobe rise + the pulse width (t_cap_ns in the core bench); the logic reads q one to two
-* clk periods later. Between conversions (strobe low) q keeps the last word.
-*
 .subckt mrt_latch VDDA VSS d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 strobe
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14
-* delay chain: three inverters, L = 1 um (0.3-0.7 ns each), sdn = NOT strobe delayed
+* pulse delay: three inverters, L = 1 um, 0.3-0.7 ns each
 xn_d1 s1 strobe VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp_d1 s1 strobe VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn_d2 s2 s1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp_d2 s2 s1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn_d3 sdn s2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp_d3 sdn s2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* pn = NAND(strobe, sdn): low for the pulse
+* pn = NAND(strobe, sdn): low for the pulse; 2 x nfets for the series stack
 xn_a pn strobe na VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn_b na sdn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xp_a pn strobe VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp_b pn sdn VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* p = NOT pn: drives 15 nfet gates and the bank-long wire (~15 fF, inside the leaf: left to its extraction)
+* p = NOT pn: drives 15 pass-gate nfets and the bank-long line
 xn_p p pn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xp_p p pn VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.84 ps=3.84
 x0  VDDA VSS d0  p pn q0  mrt_latch_slice
@@ -46,11 +33,10 @@ x14 VDDA VSS d14 p pn q14 mrt_latch_slice
 .ends mrt_latch
 
 .subckt mrt_latch_slice VDDA VSS d p pn q
-* transmission gate, 2 x minimum width: writes q in 0.2-0.5 ns against the keeper at every corner (at
-* minimum width a 1 did not get written at ss, 0 C, 1.62 V)
+* pass gate, 2 x minimum: minimum width failed to write a 1 at ss, 0 C, 1.62 V
 xn_t q p d VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xp_t q pn d VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* storage loop: minimum inverter q -> qb, and a weak (L = 2 um) keeper qb -> q that the restorer overrides
+* storage loop: minimum inverter, weak L = 2 um keeper that the pass gate overrides
 xn_i qb q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp_i qb q VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn_k q qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -1,4 +1,5 @@
 """Short tests of bench/steps.py, the step count on the ring's own waveform."""
+import math
 import os
 import subprocess
 import sys
@@ -14,10 +15,13 @@ N = 15
 VDDA = 1.77
 
 
-def ring_waves(td, t_en, t_strobe, t_end, dt=0.1e-9, en_pol=1, vdda=VDDA, windows=None):
+def ring_waves(td, t_en, t_strobe, t_end, dt=0.1e-9, en_pol=1, vdda=VDDA, windows=None, vring=None,
+               ripple=0.0):
     """An ideal ring of N taps held at ph_k = (k even), started by en: tap (j-1) mod N toggles at
     t_en + j td, each edge a 1 ns ramp. en and strobe stay high until 50 ns after the strobe, then the
-    ring is back in its held state. windows: (t_en, t_strobe) for several conversions."""
+    ring is back in its held state. windows: (t_en, t_strobe) for several conversions. The taps swing
+    from 0 to vring (default vdda); ripple (V, a 7 ns sine) rides on their high level and on the rail."""
+    vring = vdda if vring is None else vring
     windows = windows or [(t_en, t_strobe)]
     rows = []
     i = 0
@@ -42,13 +46,14 @@ def ring_waves(td, t_en, t_strobe, t_end, dt=0.1e-9, en_pol=1, vdda=VDDA, window
                     before = (level + full - 1) % 2
                     after = (level + full) % 2
                     level = before + (after - before) * frac
-            vals.append(level * vdda)
-        rows.append([t, en, stb, vdda] + vals)
+            rail = vring + ripple * math.sin(2 * math.pi * t / 7e-9)
+            vals.append(level * rail)
+        rows.append([t, en, stb, vdda, vring] + vals)
     return rows
 
 
 def write(rows, path, names=None):
-    names = names or (["time", "v(xana.en)", "v(xana.xcore.strobe)", "v(xana.vdda)"]
+    names = names or (["time", "v(xana.en)", "v(xana.xcore.strobe)", "v(xana.vdda)", "vring"]
                       + [f"v(xana.xcore.ph{k})" for k in range(N)])
     with open(path, "w") as f:
         f.write(" ".join(names) + "\n")
@@ -64,6 +69,12 @@ class StepCount(unittest.TestCase):
     def test_known_answer(self):
         # td = 5 ns, window 1003.5 ns: steps at 5, 10, ... 1000 ns -> 200, crossing mid-edge adds 0.5 ns
         write(ring_waves(5e-9, 100e-9, 1103.5e-9, 1200e-9), self.path)
+        self.assertEqual(steps.steps_of(self.path), [200])
+
+    def test_taps_below_vdda(self):
+        # taps swing 0 to 1.04 V (the ring's rail) under VDDA = 1.98 V, with 80 mV of ripple on their high
+        # level: at VDDA/2 = 0.99 V the ripple (down to 0.96 V) would cross the threshold between edges
+        write(ring_waves(5e-9, 100e-9, 1103.5e-9, 1200e-9, vdda=1.98, vring=1.04, ripple=0.08), self.path)
         self.assertEqual(steps.steps_of(self.path), [200])
 
     def test_factor_of_two(self):
@@ -117,8 +128,15 @@ class StepCount(unittest.TestCase):
         self.assertEqual(out.returncode, 1)
 
     def test_missing_tap_fails(self):
+        rows = [r[:5] + r[6:] for r in ring_waves(5e-9, 100e-9, 1103.5e-9, 1200e-9)]
+        names = (["time", "v(en)", "v(strobe)", "v(vdda)", "v(vring)"] + [f"v(ph{k})" for k in range(1, N)])
+        write(rows, self.path, names)
+        with self.assertRaises(steps.MeasureError):
+            steps.steps_of(self.path)
+
+    def test_missing_rail_fails(self):
         rows = [r[:4] + r[5:] for r in ring_waves(5e-9, 100e-9, 1103.5e-9, 1200e-9)]
-        names = (["time", "v(en)", "v(strobe)", "v(vdda)"] + [f"v(ph{k})" for k in range(1, N)])
+        names = (["time", "v(en)", "v(strobe)", "v(vdda)"] + [f"v(ph{k})" for k in range(N)])
         write(rows, self.path, names)
         with self.assertRaises(steps.MeasureError):
             steps.steps_of(self.path)

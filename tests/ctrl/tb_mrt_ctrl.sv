@@ -63,6 +63,8 @@ module tb_mrt_ctrl;
 
     always @(negedge pd) t_pd_fall = $realtime;
     always @(posedge pd) t_pd_rise = $realtime;
+    realtime t_rst_rise = -1.0e9;
+    always @(posedge rst_n) t_rst_rise = $realtime;
     always #5 begin
         if (pd === 1'b0) begin
             if (!rdy_never && $realtime - t_pd_fall >= t_rdy) rdy_a = 1'b1;
@@ -165,13 +167,16 @@ module tb_mrt_ctrl;
     task automatic convert(input real td_ns, input int tol, input string tag);
         bit gd, ge;
         int s, want;
-        real e3;
+        real e3, e5;
         td = td_ns;
         #(rnd_phase() + 0.3);   // random phase against clk
         // pd falls on the third clk edge after the wake edge (two synchroniser
-        // flops, then the accepting edge), and no sooner than 4 periods after it rose.
+        // flops, then the accepting edge), and no sooner than the fifth edge after
+        // it rose (four whole periods with pd = 1).
         e3 = (real'($rtoi(($realtime - TCLK / 2.0) / TCLK)) + 3.0) * TCLK + TCLK / 2.0;
-        if (e3 < t_pd_rise + 4.0 * TCLK - 1.0) e3 = t_pd_rise + 4.0 * TCLK;
+        e5 = (t_pd_rise > t_rst_rise) ? t_pd_rise : t_rst_rise;
+        e5 = (real'($rtoi((e5 - TCLK / 2.0) / TCLK)) + 5.0) * TCLK + TCLK / 2.0;
+        if (e3 < e5) e3 = e5;
         request(20.0);
         wait_result(gd, ge);
         check(t_pd_fall > e3 - 0.1 && t_pd_fall < e3 + 0.1,
@@ -273,6 +278,10 @@ module tb_mrt_ctrl;
         wait_result(gd, ge);
         check(!gd && ge && err === 1'b1 && valid === 1'b1 && code === code_before && pd === 1'b1,
               "ready timeout: err, no done, code and valid kept");
+        // A second timeout in a row gives a new err edge (R17).
+        request(20.0);
+        wait_result(gd, ge);
+        check(!gd && ge && err === 1'b1 && code === code_before, "second timeout in a row: no new err edge");
         rdy_never = 1'b0;
         // Ready synchronised by the 24th edge lands; one period later it times out.
         t_rdy = 22.0 * TCLK - 20.0;
@@ -296,6 +305,24 @@ module tb_mrt_ctrl;
         #(2.0 * TCLK);
         rst_n = 1'b1;
         convert(16000.0 / 2500.5, 0, "after reset");
+
+        // A 10 ns reset in the count, released 10 ns before a clk edge, with a wake
+        // right after: pd stays high for 4 whole periods (monitor) and the next code
+        // is counted on a fresh ready (R18).
+        td = 16000.0 / 3200.5;
+        request(20.0);
+        for (int n = 0; n < 160 && ring_en !== 1'b1; n++) #(TCLK);  // at most 40 us
+        check(ring_en === 1'b1, "ring_en never rose before the short reset");
+        #(10.0 * TCLK);
+        @(posedge clk);
+        #(TCLK - 20.0);
+        rst_n = 1'b0;
+        #10.0;
+        rst_n = 1'b1;
+        #1.0;
+        request(5.0);
+        wait_result(gd, ge);
+        check(gd && !ge && code == 14'(expect_code(steps_at_strobe)), "conversion after a short reset in the count");
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);

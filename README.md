@@ -54,7 +54,7 @@ HOME, 2026-12-23: 22 minutes on 8 cores, verdict SIGNOFF OPEN (every failing ite
 All figures are schematic (transistors with junction areas and estimated wire loads): nothing is drawn or
 extracted yet, and the rows judged on the extracted core or on the model stay open in signoff/pending.
 
-![One conversion at typical](docs/conv_tt.png)
+![One conversion at typical](doc/conv_tt.png)
 
 The conversion at typical (tt, 1.8 V, 27 C; schematic), from `make plot`: pd falls, VDDA rises, rdy comes,
 the ring runs 64 clock periods, the strobe latches the taps and done marks the code.
@@ -64,7 +64,7 @@ the ring runs 64 clock periods, the strobe latches the taps and done marks the c
     make conv     the main job: one conversion of the whole macro at typical (signoff sim ... conv --corner tt)
     make test     the tests, what CI runs (.ci/run): the measurement scripts' and the control's short tests,
                   then `signoff run` on every configuration in signoff/
-    make plot     docs/conv_tt.png from a fresh conversion at typical
+    make plot     doc/conv_tt.png from a fresh conversion at typical
     make bench B=NAME C=CORNER    one bench at one corner while designing
 
 `signoff` is the project's sign-off tool and the project needs it (with ngspice 45 and its Icarus bridge,
@@ -91,4 +91,4 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is on the pend
   bench; steps.py (the step count on the ring's own waveform) and slopes.py (tc and supply slopes), with
   their tests in tests/.
 - signoff/: the configuration (mamringtherm.toml), an unchanged copy of the locked limits, and the pending list.
-- docs/failures.md: each design failure met (cause, fix); docs/review.md: the project's review table.
+- doc/failures.md: each design failure met (cause, fix); doc/review.md: the project's review table.
