@@ -8,41 +8,10 @@ xglue VDDA VSS en strobe ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 
 + r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 ta tb mrt_core_glue
 .ends mrt_core
 
-* wires between the drawn leaves (estimates, ~0.15 fF/um) and the ta/tb drivers
+* wires between the drawn leaves (estimates, ~0.15 fF/um) and the ta/tb drivers; the leaves abut pin to
+* pin in each column (ph_k, r_k), so only en and strobe run a wire from the core's edge
 .subckt mrt_core_glue VDDA VSS en strobe ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14
 + r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 ta tb
-* tap k to restorer k, one column up (~10 um); the stage-to-stage wires are in the ring's extraction
-cw_ph0  ph0  VSS 1.5f
-cw_ph1  ph1  VSS 1.5f
-cw_ph2  ph2  VSS 1.5f
-cw_ph3  ph3  VSS 1.5f
-cw_ph4  ph4  VSS 1.5f
-cw_ph5  ph5  VSS 1.5f
-cw_ph6  ph6  VSS 1.5f
-cw_ph7  ph7  VSS 1.5f
-cw_ph8  ph8  VSS 1.5f
-cw_ph9  ph9  VSS 1.5f
-cw_ph10 ph10 VSS 1.5f
-cw_ph11 ph11 VSS 1.5f
-cw_ph12 ph12 VSS 1.5f
-cw_ph13 ph13 VSS 1.5f
-cw_ph14 ph14 VSS 1.5f
-* restorer k to latch k, one column up (~10 um)
-cw_r0  r0  VSS 1.5f
-cw_r1  r1  VSS 1.5f
-cw_r2  r2  VSS 1.5f
-cw_r3  r3  VSS 1.5f
-cw_r4  r4  VSS 1.5f
-cw_r5  r5  VSS 1.5f
-cw_r6  r6  VSS 1.5f
-cw_r7  r7  VSS 1.5f
-cw_r8  r8  VSS 1.5f
-cw_r9  r9  VSS 1.5f
-cw_r10 r10 VSS 1.5f
-cw_r11 r11 VSS 1.5f
-cw_r12 r12 VSS 1.5f
-cw_r13 r13 VSS 1.5f
-cw_r14 r14 VSS 1.5f
 * en and strobe from the core's edge (~20 um)
 cw_en     en     VSS 3f
 cw_strobe strobe VSS 3f

@@ -1,0 +1,114 @@
+"""Short tests of bench/phase.py, the phase codes of a swept strobe."""
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+SCRIPT = os.path.join(HERE, "..", "bench", "phase.py")
+sys.path.insert(0, os.path.join(HERE, "..", "bench"))
+import phase  # noqa: E402
+
+T_RING = 150e-9
+T_STB = 0.381966 * T_RING  # golden step through the period
+
+
+HELD = 0x5555  # even taps 1, odd taps 0
+
+
+def decoder_ideal(x):
+    return int(x * 30) % 30
+
+
+def word(step):
+    """The taps after `step` phase steps from the held state: tap (j - 1) mod 15 toggles at step j."""
+    q = HELD
+    for j in range(1, step % 30 + 1):
+        q ^= 1 << ((j - 1) % 15)
+    return q
+
+
+def sweep(path, decode=decoder_ideal, n=200, dt=0.5e-9, columns=None):
+    """A ring of period T_RING (ph14 rising at k T_RING, swinging to 1.1 V under 1.8 V) and a strobe every
+    T_STB from 1 us; the latched taps hold the word of step decode(phase of the last capture) from 2 ns
+    after it."""
+    t0 = 1e-6
+    rows = []
+    steps_n = int((t0 + (n + 1) * T_STB) / dt)
+    code = 0
+    for i in range(steps_n):
+        t = i * dt
+        ph14 = 1.1 if (t % T_RING) < T_RING / 2 else 0.0
+        k = math.floor((t - t0) / T_STB) if t >= t0 else -1
+        strobe = 1.8 if k >= 0 and (t - t0 - k * T_STB) < T_STB / 2 else 0.0
+        if k >= 0 and (t - t0 - k * T_STB) >= 2e-9:
+            s = t0 + k * T_STB
+            code = decode((s % T_RING) / T_RING)
+        q = word(code)
+        bits = [1.8 * ((q >> b) & 1) for b in range(15)]
+        rows.append([t, 1.8, strobe, 1.1, ph14] + bits)
+    names = columns or ["time", "v(vdd)", "v(strobe)", "vring", "v(xana.xcore.ph14)"] + [f"v(q{b})" for b in range(15)]
+    with open(path, "w") as f:
+        f.write(" ".join(names) + "\n")
+        for r in rows:
+            f.write(" ".join(f"{v:.9e}" for v in r) + "\n")
+
+
+class PhaseSweep(unittest.TestCase):
+    def setUp(self):
+        self.path = os.path.join(tempfile.mkdtemp(), "phase.txt")
+
+    def test_known_answer(self):
+        sweep(self.path)
+        res = phase.judge(phase.captures(self.path))
+        self.assertEqual(res["missing_codes"], 0)
+        self.assertEqual(res["order_errors"], 0)
+        self.assertLess(abs(res["widest_step_ratio"] - 1.0), 0.25)
+        self.assertGreaterEqual(res["captures"], 190)
+
+    def test_missing_code(self):
+        sweep(self.path, decode=lambda x: 8 if decoder_ideal(x) == 7 else decoder_ideal(x))
+        res = phase.judge(phase.captures(self.path))
+        self.assertEqual(res["missing_codes"], 1)
+        self.assertGreaterEqual(res["order_errors"], 1)
+        self.assertGreater(res["widest_step_ratio"], 1.7)
+
+    def test_reversed_order(self):
+        sweep(self.path, decode=lambda x: (29 - decoder_ideal(x)))
+        res = phase.judge(phase.captures(self.path))
+        self.assertEqual(res["missing_codes"], 0)
+        self.assertGreater(res["order_errors"], 20)
+
+    def test_widest_in_both_places(self):
+        # code k spans two steps' width (its neighbour k + 1 is squeezed into nothing but a sliver)
+        def wide(k):
+            def d(x):
+                c = decoder_ideal(x)
+                return k if c == k + 1 and (x * 30) % 1 < 0.9 else c
+            return d
+        for k in (3, 20):
+            sweep(self.path, decode=wide(k))
+            res = phase.judge(phase.captures(self.path))
+            self.assertGreater(res["widest_step_ratio"], 1.6, k)
+            self.assertLess(res["widest_step_ratio"], 2.2, k)
+
+    def test_missing_column_fails(self):
+        names = ["time", "v(vdd)", "v(strobe)", "vring", "v(ph13)"] + [f"v(q{b})" for b in range(15)]
+        sweep(self.path, columns=names)
+        with self.assertRaises(phase.MeasureError):
+            phase.captures(self.path)
+
+    def test_missing_file_fails(self):
+        out = subprocess.run([sys.executable, SCRIPT, "count", self.path], capture_output=True, text=True)
+        self.assertEqual(out.returncode, 1)
+
+    def test_too_few_captures_fails(self):
+        sweep(self.path, n=20)
+        with self.assertRaises(phase.MeasureError):
+            phase.captures(self.path)
+
+
+if __name__ == "__main__":
+    unittest.main()
