@@ -28,7 +28,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ring_en) v(strobe) v(xana.vdda) v(xana.xcore.xring.vp) v(xana.xcore.ph0) v(xana.xcore.ph1) v(xana.xcore.ph2) v(xana.xcore.ph3) v(xana.xcore.ph4) v(xana.xcore.ph5) v(xana.xcore.ph6) v(xana.xcore.ph7) v(xana.xcore.ph8) v(xana.xcore.ph9) v(xana.xcore.ph10) v(xana.xcore.ph11) v(xana.xcore.ph12) v(xana.xcore.ph13) v(xana.xcore.ph14)
-option reltol=3e-3
 set files = ( waves_v162.txt waves_v180.txt waves_v198.txt waves_t22.txt waves_t32.txt )
 set volts = ( 1.62 1.8 1.98 1.8 1.8 )
 set temps = ( 27 27 27 22 32 )
@@ -38,8 +37,9 @@ foreach i 1 2 3 4 5
   set tt = $temps[$i]
   option temp=$tt
   alter vdd dc=$vv
-  * as in the conversion: reltol 3e-3 and largest step 2 ns move the counted code by under 0.2%
-  tran 2n 16.7u
+  * largest step 1 ns and the default reltol: at 2 ns and 3e-3 the codes moved by ~1% and the supply
+  * slope by ~25% (tt)
+  tran 1n 16.7u
   let en = v(ring_en)
   let strobe = v(strobe)
   let vdda = v(xana.vdda)
