@@ -14,7 +14,7 @@ CTRL_RTL := rtl/mrt_clkgate.sv rtl/mrt_sync2.sv rtl/mrt_coarse.sv rtl/mrt_tapdec
 VVP     := build/mrt_ctrl.vvp
 C       ?= tt
 
-.PHONY: all conv test test-steps test-ctrl signoff bench plot clean layout crossings
+.PHONY: all conv test test-steps test-ctrl signoff bench plot clean layout crossings layout-plot
 
 LEAVES  := mrt_ring mrt_restore mrt_latch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -39,6 +39,10 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && rm -f $*.gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "layout: $@ was not written (build/layout/$*.log)"; exit 1; }
+
+# doc/core_layout.png from the built GDS (KLayout's Python module, $$PYTHON_EXE on this machine)
+layout-plot: layout
+	$${PYTHON_EXE:-python3} layout/plot.py build/layout doc/core_layout.png
 
 # the crossings of the specification's ranges, once, outside CI: tc at every device corner with each resistor
 # and capacitor corner; bias, pd, tc and one conversion at each crossing (at its own supply and temperature)
