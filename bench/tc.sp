@@ -1,7 +1,7 @@
 * tc -- the ring's frequency against temperature, reference and core together, 0 to 100 C in 10 C steps
 *
 * The analog half (header, reference, ready, core, isolation cells) awake from the start (pd = 0), the ring
-* started at 0.2 us; the period of tap 14 is taken over rises 10 to 16 at half the ring's rail
+* started at 0.2 us; the period of tap 14 is taken over five rises from 1.5 us, at half the ring's rail
 * (from ~1.5 us after the start, once the ring's rail has settled: the period is 3.5% short at the start,
 * within 0.1% of its final value from 1.5 us on; rewake, tt) of each run (the ring's own waveform).
 * Figures: f_0 ... f_100 (Hz); bench/slopes.py then prints tc_min_pct_per_c, the smallest local
@@ -34,9 +34,9 @@ foreach t 0 10 20 30 40 50 60 70 80 90 100
   * the taps swing to the ring's rail, not to VDDA: time them at half the rail
   meas tran vr avg v(xana.xcore.xring.vp) from=1.5u to=4u
   let vth = vr/2
-  meas tran r2 when v(xana.xcore.ph14)=$&vth rise=10
-  meas tran r8 when v(xana.xcore.ph14)=$&vth rise=16
-  let f = 6/(r8 - r2)
+  meas tran r2 when v(xana.xcore.ph14)=$&vth rise=1 td=1.5u
+  meas tran r8 when v(xana.xcore.ph14)=$&vth rise=6 td=1.5u
+  let f = 5/(r8 - r2)
   echo "f_$t = $&f"
   destroy all
 end
