@@ -82,3 +82,39 @@ run carrying tens of uA was within the integration error. Fix: reltol 1e-5, abst
 **Frequency benches measured before the ring had settled.** The tc and supply benches took the period over
 rises 2-8 after the start (~0.4-1.4 us), where it was still ~6% short of its settled value (conv, tt: period
 150 ns at the start, 159-160 ns from ~2 us on). Fix: rises 20-30, from ~2.5 us after the start.
+
+**Step count 80 steps off at ss, 100 C, 1.98 V (a crossing).** The taps swing from VSS to the ring's rail
+(1.04 V there), and steps.py timed them at VDDA/2 (0.99 V), near the top of their swing, where the rail's
+ripple crossed the threshold between edges. Fix: the threshold is half the ring's rail at each sample, in
+steps.py and in the tc, supply and phase decks; a known-answer test with taps of 0 to 1.04 V under 1.98 V.
+
+**Ready trip at 92% of the least reference current.** Fast devices with high-resistance poly give the least
+reference current (1.39 uA at 0 C, 1.98 V) while the floor current, which follows the nfet mobility and
+VDDA, is largest there. Fix: a floor chain of 16 devices instead of 8: the trip sits at 0.47 of the
+reference's own current there and at 0.11-0.20 elsewhere (bias bench, DC sweep of the trip). A first
+measurement with a current ramp read 0.33 at tt against 0.13 in DC: the ramp's lag on the 0.2 pF node,
+not the trip. The trip is now taken in DC.
+
+**A second timeout in a row gave no new err edge, and a short reset cut the power-down.** err stayed 1 from
+the first timeout; the hold count of three edges allowed a request 770 ns after a 10 ns reset. Fix: err is
+cleared when a request is accepted, and a request needs four whole periods with pd = 1 (tests/ctrl cases
+for both, which fail on the previous RTL).
+
+**The drawn ring runs a third slower than its schematic.** Extracted, each tap carries 6.3-6.7 fF of wire
+against the 3 fF estimated, of which 2.8 fF to the VSS sheet on metal3 that evens out the taps under the
+MIM. At tt the ring bench gives 5.59 MHz against 8.20 MHz on the schematic, and conv at tt, 27 C gives
+2539 steps (schematic: ~3300). The fewest steps then fall to 1927 at ss, 0 C, 1.98 V and 1727 at ff
+devices with high-resistance poly, 0 C, 1.98 V (conv, extracted ring and latches).
+
+**The drawn latch pulse is 45% wider than on the schematic.** 2.0 ns at tt against 1.4 ns: the pn line
+(19.7 fF) is pulled up by a 0.42 um pfet. The capture instant moves by 0.6 ns, the same for every tap, so
+no phase code is lost (phase sweep at tt, 0 C, 1.98 V: every code, in order).
+
+**d_cosim serves one analysis only.** The phase bench measures the ring's period in a first transient and
+sets the strobe period from it; after `reset` the co-simulated decoder came back with no ports (ngspice:
+mismatched input counts 15/0). Fix: the deck writes the latched words, and bench/phase.py decodes them
+with rtl/mrt_tapdec.sv in Icarus.
+
+**Relaxed tolerances moved the supply slope by 25%.** With reltol 3e-3 and 2 ns steps the supply bench ran in
+5.5 min instead of 9.7 min, but the codes moved by ~1% and the supply slope from 0.033 to 0.025 C/mV (tt,
+schematic). The bench keeps 1 ns and the default reltol.
