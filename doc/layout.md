@@ -1,9 +1,13 @@
-# Drawn core: floor plan and the ring leaf
+# Drawn core
 
 The core is drawn as three leaves that mrt_core stacks: the ring (mrt_ring) at the bottom, the restorers
 (mrt_restore) above it and the phase latches (mrt_latch) on top. Each leaf is one short Magic script in
 layout/ that places the kit's device generators and paints its wires. `make layout` writes the GDS under
 build/layout/, which is never committed.
+
+![The drawn core: ring, restorers and latches stacked as in mrt_core](core_layout.png)
+
+The picture is made by `make layout-plot` from the built GDS.
 
 ## Floor plan
 
@@ -53,7 +57,7 @@ drain through the pa drain to the top edge. The a gates are joined by a li line 
 The leaf is 126 x 9.8 um including the feed room (the row itself is 102 um wide). The height is set by the
 MIM and its clearance to the vp stack, not by the devices.
 
-## Results
+### Ring results
 
 `signoff run signoff/mrt_ring.toml` ends SIGNOFF PASS. The KLayout deck and Magic's full rules find no
 violation, and 62 devices and 20 ports match. The pex netlist holds 206.6 fF of wiring.
@@ -75,7 +79,47 @@ slower (td = 5.97 ns against 4.07 ns).
 Without the metal3 sheet the taps carry 4.9 to 6.4 fF. The two taps under the MIM then take about 1 fF more
 than the others, so the sheet was kept for the uniform load.
 
-## Limits
+## Restorer leaf
+
+The 15 slices are one cell (mrt_restore_slice: xn1, xp1, xn2, xp2) placed in columns 1 to 15 in the folded
+order. VSS and the substrate taps run along the bottom, the n-well with the VDDA rail and its taps along the
+top. in_k sits on metal2 at the bottom edge at x = 6 c(k) + 3.0 um, where the ring's ph_k leaves it, and
+out_k on metal2 at the top edge at x = 6 c(k) + 0.775 um, where the latch bank's d_k enters. The leaf is
+102.0 x 5.5 um.
+
+`signoff run signoff/mrt_restore.toml` ends SIGNOFF PASS. The row restore_skew holds the spread of the 30
+restorer delays (every tap, rising and falling) under 2 ns, on bench/restore.sp: the extracted bank driven
+by the real ring and reference, its outputs into the latch bank.
+
+| Corner | skew (ns) | rise delay (ns) | fall delay (ns) | V_ring (V) |
+|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 0.282 | 1.82 | 1.58 | 1.125 |
+| ss, 1.62 V, 0 C | 0.354 | 2.54 | 2.85 | 1.159 |
+| ff, 1.98 V, 100 C | 0.208 | 1.18 | 0.99 | 1.052 |
+
+The extracted wiring is 1.33 fF on each input and 1.12 fF on each output, and every slice is the same cell.
+
+## Latch leaf
+
+The 15 slices are one cell placed in columns 1 to 15 in the folded order, d_k on metal2 at the bottom edge
+and q_k on metal2 at the top edge. The pulse lines p and pn run on metal1 between the nfet and pfet rows past
+every slice to the pulse generator, which sits right of column 16 with the strobe pin. The leaf is
+112.5 x 6.05 um.
+
+`signoff run signoff/mrt_latch.toml` ends SIGNOFF PASS. The row latch_capture (latch_ok = 1) is judged on
+bench/latch.sp: a word and then its complement change about 1 ns before the strobe, each q must take the
+word present at the capture and hold it while the inputs move back.
+
+| Corner | latch_ok | pulse, extracted (ns) | pulse, schematic (ns) |
+|---|---|---|---|
+| tt, 1.8 V, 27 C | 1 | 2.00 | 1.39 |
+| ss, 1.62 V, 0 C | 1 | 3.12 | 2.09 |
+| ff, 1.98 V, 100 C | 1 | 1.49 | 1.06 |
+
+Each q carries 2.4 fF of wiring, p 18.0 fF and pn 19.7 fF. The pulse is longer than on the schematic because
+the 0.42 um NAND pfet pulls pn up into that wire and 15 gates.
+
+## Limits of the ring leaf
 
 - The feed's source and drain wiring is drawn for one finger. The script stops on another nf.
 - A feed of 7/18 fits the kept room, but Magic's LU.3 then asks for an n-tap on its left side as well.
