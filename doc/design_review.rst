@@ -1,0 +1,162 @@
+Design review
+=============
+
+The plan was reviewed once before design work (R1-R13), and the first cut on transistors was reviewed again
+(C1, C2 from a second reading, R14-R24 from the review of the first cut). Each finding is listed with its
+failing case, its severity (O ordinary operation, L limits and crossings, B budgets), the fix or the reason
+for none, and the test or run that covers it with its result. "Schematic" means hand-written subcircuits with
+junction areas and wire estimates, "extracted" the drawn ring, restorers and latches extracted by signoff.
+The runs named are the clean-clone CI run of the closing commit (CI) and the crossings run (make
+crossings), both of 2026-12-24, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 5 30 29
+
+   * - Finding
+     - Failing case
+     - Sev.
+     - Fix
+     - Test or run, result
+   * - R1
+     - Coarse/fine seam off by one period: the counted tap edge falls at step 1 or N+1, so the code reads
+       2N steps high over part of each period.
+     - O
+     - Phase origin at the ring's start; counter A on the edge at step 2N, counter B half a period later;
+       counters cleared after isolation opens.
+     - conv code_error_steps at every corner, 0/27/100 C (CI: @FUNCTION@); tests/ctrl seam sweeps at
+       three counter skews (pass). The logic bench around the model is not built.
+   * - R2
+     - Ring coefficient below 0.25 %/C at 100 C from moderate inversion, res_high_po's tc2 and the swing
+       term.
+     - O, B
+     - Unit devices in the ute ~ -2 bin; shared-rail ring whose swing term adds to the coefficient.
+     - tc at every corner (CI, extracted core: @TC@).
+   * - R3
+     - Too few steps at slow, cold, high supply.
+     - B, L
+     - Design point S ~ 3000 at tt; resolution judged at both supply ends.
+     - conv at 0 C, 1.62 and 1.98 V, every corner (CI, extracted: @RES@); crossings: @RESX@.
+   * - R4
+     - 8-bit counters wrap at fast, hot, low supply and read coldest.
+     - O, L
+     - 9-bit counters with a sticky carry that saturates the code.
+     - tests/ctrl saturation at 15356, 16100 and 31000 steps (pass); conv at ff, 100 C, 1.62 V among the
+       crossings: @FFHOT@.
+   * - R5
+     - Supply figure in the wrong unit.
+     - O
+     - The supply bench measures the code's supply and temperature slopes in one run and prints C per mV.
+     - tests/test_slopes.py (pass); supply at every corner (CI: @SUP@).
+   * - R6
+     - Ready detector: a fixed threshold times out at ss, or two copies of one current read ready at zero
+       current.
+     - O, L
+     - Floor current not taken from the reference; power-on keeper; start-up judged against a forced start.
+     - bias at every corner: startup_ok 1, ready_stuck @STUCK@ (CI); tests/ctrl timeout cases (pass).
+   * - R7
+     - Crowbar through mid-level VDDA nets in power-down.
+     - L
+     - VDDA clamp with break-before-make; kit isolation cell first on every VDDA to VDD net.
+     - pd from a conversion at every corner (CI: @PD@).
+   * - R8
+     - Mismatch spread over 2% with 25 um^2 units.
+     - B
+     - Larger units where the current is set, each a separate instance.
+     - mismatch_spread, 30 fixed-seed samples at tt, 27 C (CI: @MM@).
+   * - R9
+     - Header off-current and idle clock over budget; the header's drop moves the code.
+     - B
+     - Header pfet_01v8 at L = 0.5 um; clock gated behind the request synchroniser.
+     - pd at ff (CI: @PDFF@). The flow's idle power report and the model are not built.
+   * - R10
+     - A short wake pulse is lost by a sampling synchroniser.
+     - L
+     - Asynchronous capture of the wake edge, cleared on acceptance; a request while busy is kept.
+     - tests/ctrl: 1 ns pulses at random phase, a request during DECODE (pass); rewake (CI: @REWAKE@).
+   * - R11
+     - The ready timeout is shorter than its budget at ss, 0 C.
+     - L
+     - Timeout of 24 periods.
+     - tests/ctrl rdy just before and after the timeout (pass); conv and ramp at ss (CI: @WAKESS@).
+   * - R12
+     - Reference headroom at ss, 1.62 V, 0 C with a standard-Vt p-mirror.
+     - B
+     - pfet_01v8_lvt p-mirror.
+     - bias at ss, 1.62 V, 0 C (startup_ok 1, CI); bias at the passive crossings (signoff/
+       mrt_bias_crossings.toml, CI: pass).
+   * - R13
+     - CI run time over budget.
+     - B
+     - Block benches for slopes; faults aimed at block benches; conv at relaxed tolerances.
+     - CI's own run time: @CITIME@.
+   * - C1
+     - A stale ready flag lets a kept request start before the bias is up.
+     - O
+     - rdy synchroniser held clear while pd = 1; pd high for 4 whole periods before a request is accepted.
+     - rewake rows (CI: @REWAKE@); tests/ctrl back-to-back case (pass).
+   * - C2
+     - Unequal restorer delays make phase codes vanish.
+     - L
+     - Restorer first stage trips near the taps' mid-swing; phase sweep on the extracted core.
+     - phase_sweep and phase_order at 0 C, every corner, 1.62 and 1.98 V (CI, extracted: @PHASE@).
+   * - R14
+     - The step count thresholds the taps at VDDA/2, which sits near the top of their swing at ss, 100 C,
+       1.98 V: 80 steps of false error.
+     - O
+     - Threshold at half the ring's rail (the taps' own mid-swing) in steps.py and the tc and supply decks.
+     - tests/test_steps.py known answer with taps 0 to 1.04 V under 1.98 V and 80 mV of ripple (pass; the
+       old threshold counts 2268 against 200); conv at ss, 100 C, 1.98 V in the crossings: @SSHOT@.
+   * - R15
+     - Ready trip at 92% of the reference's current at ff devices with res_high, 0 C, 1.98 V.
+     - L
+     - Floor chain of 16 devices: trip near half the least reference current.
+     - bias rdy_trip_ratio, ready_margin rows at the five corners and the eight passive crossings
+       (CI: @TRIP@); planted fault ready_floor_short caught.
+   * - R16
+     - Fewest steps and lowest coefficient move to fast devices with res_high.
+     - L
+     - Judged at the crossings.
+     - make crossings: resolution @RESX@, ring_tc @TCX@.
+   * - R17
+     - A second timeout in a row gives no new err edge.
+     - O
+     - err cleared when a request is accepted.
+     - tests/ctrl two timeouts in a row (pass; fails on the old RTL).
+   * - R18
+     - A 10 ns reset in COUNT cuts the power-down to 770 ns.
+     - L
+     - The hold count needs four whole periods with pd = 1 after any reset.
+     - tests/ctrl short reset released 10 ns before a clk edge with a wake right after (pass; the old RTL
+       gives 770 ns).
+   * - R19
+     - Wake-up measured from pd, not from the wake pin.
+     - O
+     - conv, ramp and rewake measure t_wake_us from wake_in at VDD/2 to done; pd to done is t_pd_done_us.
+     - wake_time and wake_time_ramp (CI, extracted: @WAKE@).
+   * - R20
+     - The supply figure came from a settled period, not from the raw code.
+     - O
+     - The supply bench counts each 16 us window from the ring's start to the strobe on the ring's taps.
+     - tests/test_slopes.py counted windows (pass); supply_sensitivity (CI: @SUP@).
+   * - R21
+     - Kit cells without junction areas.
+     - O
+     - Isolation cells and buf_2 simulated from the kit's layout, extracted with junctions.
+     - pd at ff: 4.73 nA with the extracted cells against 4.66 nA from the kit's SPICE (signoff sim pd, ff).
+   * - R22
+     - Unconstrained crossings for the flow.
+     - B
+     - Not fixed yet: the flow script is not written.
+     - Pending (flow rows in signoff/pending).
+   * - R23
+     - A reset test that never sees a reset edge.
+     - L
+     - Not fixed yet: the reset test is not written.
+     - Pending (logic_reset in signoff/pending).
+   * - R24
+     - The coefficient follows the reference's current level, so the resistor corner moves it (residual up
+       to 3.5 C).
+     - L
+     - @R24FIX@
+     - make crossings, one-point residual at every device corner with each resistor corner: @R24RES@.

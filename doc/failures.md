@@ -73,7 +73,7 @@ only while VDDA is above half its largest value; a test with that case was added
 ngspice cuts trtol from 7 to 1 when XSPICE devices are present, which multiplied the time points; 2558
 equations (~480 transistors, a third of them in the 18 isolation cells). Fix (partial): xtrtol = 7 and
 reltol = 3e-3 in the conversion decks: ~110 s, the code within 0.2% of the slow run, still judged against
-the ring's own waveform in the same run. Still over the plan; CI's run time is recorded in doc/review.md.
+the ring's own waveform in the same run. Still over the plan; CI's run time is recorded in doc/design_review.rst (R13).
 
 **Power-down current read negative.** i_pd_na = -3.7 nA (pd, tt): the charge integrated over 1 us after a
 run carrying tens of uA was within the integration error. Fix: reltol 1e-5, abstol 1e-15 in the pd deck:
