@@ -4,7 +4,9 @@ temperature curve at every device corner with each resistor corner.
 
   table.py LOG ...     reads the output of `signoff sim` runs and prints the table in Markdown
 
-A figure line reads "BENCH POINT: name=value, ..."; a row line reads "row NAME, VERDICT: FIGURE (LIMIT) at POINT".
+A figure line reads "BENCH POINT: name=value, ...", a row line "row NAME, VERDICT: FIGURE (LIMIT) at POINT", where
+POINT is a corner and any settings (temp=0 vdd=1.98), and a row line may end in "; N values from A to B".
+The table lists each bench's figures of KEYS at each point, then signoff's row lines (its verdicts).
 The residual of a corner c takes x_c(T) = ln(f_c(T) / f_c(50)) at T = 0, 10, ... 100 C, fits T as a quadratic in x
 over typical's points (tt), and gives the largest |fit(x_c(T)) - T|: the error left after a one-point ratio
 correction at 50 C through a fixed typical fit. A log that cannot be read, a tc point without all eleven
@@ -16,6 +18,9 @@ import sys
 
 TEMPS = list(range(0, 101, 10))
 DEVICES = ("tt", "ss", "ff", "sf", "fs")
+KEYS = {"conv": ("code", "code_error_steps", "t_wake_us", "i_active_ua"),
+        "bias": ("startup_ok", "i_ref_ua", "t_start_us", "rdy_trip_ratio", "stuck_rdy_max_v"),
+        "pd": ("i_pd_na",), "tc": ("tc_min_pct_per_c", "f0_mhz", "f100_mhz")}
 PASSIVES = (("rl", "res and cap low"), ("rn", "nominal"), ("rh", "res and cap high"))
 
 
@@ -28,11 +33,11 @@ def read_logs_text(text, figures=None, rows=None):
     rows = [] if rows is None else rows
     bench = ""
     for line in text.splitlines():
-        m = re.fullmatch(r"row (\S+), ([^:]+): (.*) at (\S+)", line.strip())
+        m = re.fullmatch(r"row (\S+), ([^:]+): (.+?) at (\S+(?: \w+=[^;\s]+)*)(?:; .*)?", line.strip())
         if m:
             rows.append((bench,) + m.groups())
             continue
-        m = re.fullmatch(r"(\w+) (\S+): (\w+=\S+(?:, \w+=\S+)*)", line.strip())
+        m = re.fullmatch(r"(\w+) (\S+(?: \w+=\S+)*): (\w+=\S+(?:, \w+=\S+)*)", line.strip())
         if m:
             bench, point, items = m.groups()  # the rows printed next are this bench's
             vals = figures.setdefault((bench, point), {})
@@ -93,9 +98,14 @@ def main(argv):
     if len(argv) < 2:
         raise TableError("usage: table.py LOG ...")
     figures, rows = read_logs(argv[1:])
-    out = ["| bench | point | row | figure | verdict |", "|---|---|---|---|---|"]
+    out = ["| bench | point | figures |", "|---|---|---|"]
+    for (bench, point), vals in sorted(figures.items()):
+        keys = [k for k in KEYS.get(bench, ()) if k in vals]
+        if keys:
+            out.append(f"| {bench} | {point} | " + ", ".join(f"{k} {vals[k]}" for k in keys) + " |")
+    out += ["", "| bench | row | worst figure | at | verdict |", "|---|---|---|---|---|"]
     for bench, name, verdict, figure, point in rows:
-        out.append(f"| {bench} | {point} | {name} | {figure} | {verdict} |")
+        out.append(f"| {bench} | {name} | {figure} | {point} | {verdict} |")
     tc = {p: v for (b, p), v in figures.items() if b == "tc"}
     curves = {p: curve(v, p) for p, v in tc.items()}
     if "tt" not in curves:

@@ -58,8 +58,18 @@ class Cli(unittest.TestCase):
             tc_line("tt", 0.003), "row ring_tc, met on the schematic: 0.3 %/C (at least 0.25) at tt",
             tc_line("sf_rl", 0.0033), "row ring_tc, met on the schematic: 0.33 %/C (at least 0.25) at sf_rl"]) + "\n")
         self.assertEqual(out.returncode, 0, out.stderr)
-        self.assertIn("| tc | sf_rl | ring_tc | 0.33 %/C (at least 0.25) | met on the schematic |", out.stdout)
+        self.assertIn("| tc | ring_tc | 0.33 %/C (at least 0.25) | sf_rl | met on the schematic |", out.stdout)
+        self.assertIn("| tc | sf_rl | tc_min_pct_per_c 0.33", out.stdout)
         self.assertIn("| sf | 5.00 | not run | not run |", out.stdout)
+
+    def test_points_with_settings(self):
+        text = ("conv ff_hot_lv temp=100.0 vdd=1.62: code=3107, t_wake_us=19.641, code_error_steps=0\n"
+                "row resolution, met on the schematic: 1727 steps (at least 1600) at ff_rh_0c_hv temp=0.0 "
+                "vdd=1.98; 2 values from 1727 to 1767\n")
+        figures, rows = table.read_logs_text(text)
+        self.assertEqual(figures[("conv", "ff_hot_lv temp=100.0 vdd=1.62")]["code"], "3107")
+        self.assertEqual(rows[0][1:], ("resolution", "met on the schematic", "1727 steps (at least 1600)",
+                                       "ff_rh_0c_hv temp=0.0 vdd=1.98"))
 
     def test_no_typical_fails(self):
         out = self.run_table(tc_line("sf_rl", 0.0033) + "\n")

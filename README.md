@@ -15,17 +15,21 @@ mobility falls), so the code rises about 0.3-0.45 %/C. Supply 1.62-1.98 V, 0-100
   mrt_header: pfet_01v8 16/0.5 switch + driver <── pd ─────┤  clock gated while idle but for the wake synchroniser
       │ VDDA (switched; clamped to VSS while pd = 1)       │
   mrt_bias: beta multiplier (K = 4, res_high_po),          │
-            start-up branch ── pb ──┬── mrt_ready ── rdy ──┤
+            start-up branch ── pb ──┬── mrt_ready ── rdy ──┤  (floor current of 16 long nfets)
                                     │                      │  boundary: kit isolation cells on VDD
   mrt_core ┌ mrt_ring: 15 stages on one rail fed by ───────┤  (lpflow_inputiso0p, SLEEP = pd), first cell
-           │   a unit copy of pb   <── ring_en             │  of every VDDA -> VDD net
+  (drawn)  │   a unit copy of pb   <── ring_en             │  of every VDDA -> VDD net
            ├ mrt_restore: 15 full-swing restorers ── ta, tb┤
            └ mrt_latch: 15 phase latches <── strobe ── q ──┴─> counters A, B (9 bit, sticky carry); tab decoder
 ```
-Each analog block is one hand-written SPICE subcircuit in spice/ with its equation and the reason for each
-size in its header; mrt_core and mrt_analog are the levels above, with the estimated wire loads and the
-isolation cells. The control is in rtl/ (mrt_ctrl and its parts) and runs in ngspice through d_cosim
-(Icarus) with bridges given real edges, its outputs driving kit cells on VDD (bench/mrt_ctrl_io.spice).
+Each analog block is one hand-written SPICE subcircuit in spice/. Its equation and design point are in a short
+note in doc/ (mrt_bias.md, mrt_ready.md, mrt_header.md, mrt_ring.md, mrt_restore.md, mrt_latch.md). The ring,
+the restorers and the latches are drawn in Magic by one short script each (layout/), and every bench
+simulates their extracted layout. mrt_core and mrt_analog are the levels above, with the estimated wires
+between the leaves and the isolation cells. The control is in rtl/ (doc/mrt_ctrl.md) and runs in ngspice
+through d_cosim (Icarus), its outputs driving kit cells on VDD (bench/mrt_ctrl_io.spice).
+
+![The drawn core](doc/core_layout.png)
 
 ## Results
 

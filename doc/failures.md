@@ -118,3 +118,17 @@ with rtl/mrt_tapdec.sv in Icarus.
 **Relaxed tolerances moved the supply slope by 25%.** With reltol 3e-3 and 2 ns steps the supply bench ran in
 5.5 min instead of 9.7 min, but the codes moved by ~1% and the supply slope from 0.033 to 0.025 C/mV (tt,
 schematic). The bench keeps 1 ns and the default reltol.
+
+**Residual of the one-point correction above 2 C at the resistor corners (attempt 1).** K = 3, nfet units
+2.5/20, pfet_01v8_lvt units 12/12 brought the worst residual from 3.52 C to 2.72 C (schematic), but the
+reference then settled in 3.3 / 4.8 / 6.6 us at tt / ss / ff, after the window opens. Cause: the gate charge
+of every unit copy on pb inside the start-up loop. Not adopted.
+
+**Residual above 2 C (attempt 2).** K = 3, nfet units 1.5/15, pfet units 8/4: start-up 1.0-1.9 us, but 3.49 C
+at ff with res high and 2.45 C at fs with res low (schematic). Cause: at high R the K side stays in moderate
+inversion at 0 C, and at low R, 100 C the p unit nears its Vdsat. Not adopted; the residual stays open for
+the model's correction (doc/mrt_bias.md).
+
+**ring_tc nearly missed at ss devices with low-resistance poly, 1.62 V.** 0.253 %/C on the 90-100 C step
+(make crossings), where the reference's current is highest and the ring's 4/10 feed nears saturation. Met,
+with 1% margin; a wider p unit is the fix when the reference is next resized.
