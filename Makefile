@@ -4,6 +4,8 @@
 #                every configuration in signoff/ (only SIGNOFF PASS is signed off)
 #   make plot    doc/conv_tt.png from a fresh conversion at typical
 #   make bench B=NAME [C=tt]   one bench at one corner while designing
+#   make layout  the drawn ring, restorers and latches (build/layout/*.gds); make layout-plot draws them
+#   make crossings   the benches at the crossings of the ranges, once, outside CI
 
 SHELL   := /bin/bash
 PYTHON  ?= python3
@@ -26,10 +28,10 @@ $(VVP): $(CTRL_RTL)
 	@mkdir -p build
 	iverilog -g2012 -Wall -s mrt_ctrl_cosim -o $@ $(CTRL_RTL)
 
-conv: $(VVP)
+conv: $(VVP) layout
 	signoff sim $(CONFIG) conv --corner tt --samples 0 --at temp=27
 
-bench: $(VVP)
+bench: $(VVP) layout
 	signoff sim $(CONFIG) $(B) --corner $(C)
 
 # the drawn core: one short Magic script a leaf, GDS under build/layout/ (never committed)
@@ -84,7 +86,7 @@ build/venv/bin/python:
 	python3 -m venv build/venv
 	build/venv/bin/pip install -q matplotlib
 
-plot: $(VVP) build/venv/bin/python
+plot: $(VVP) layout build/venv/bin/python
 	signoff sim $(CONFIG) conv --corner tt --samples 0 --at temp=27
 	build/venv/bin/python bench/plot_conv.py $$(dirname $$(ls build/signoff/mamringtherm.sim.conv/spec/conv/tt*/seq.txt | head -1)) doc/conv_tt.png
 
