@@ -27,7 +27,7 @@ def main(run_dir, out):
         ax[0].plot(t, [v + off for v in s[k]], label=k, lw=1)
     ax[0].set_ylabel("V")
     ax[0].legend(ncol=6, fontsize=7, loc="upper right")
-    ax[0].set_title("conv bench at tt, 1.8 V, 27 C (schematic): wake, ready, count, code")
+    ax[0].set_title("conv bench at tt, 1.8 V, 27 C (core extracted): wake, ready, count, code")
     # mean current over each 250 ns clock period (the raw current is a train of switching spikes)
     tb, ib = [], []
     k0 = 0
