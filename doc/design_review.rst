@@ -24,61 +24,61 @@ crossings), both of 2026-12-24, unless another run is named.
      - O
      - Phase origin at the ring's start; counter A on the edge at step 2N, counter B half a period later;
        counters cleared after isolation opens.
-     - conv code_error_steps at every corner, 0/27/100 C (CI: @FUNCTION@); tests/ctrl seam sweeps at
+     - conv code_error_steps at every corner, 0/27/100 C (CI: code within 0-1 step of the waveform everywhere); tests/ctrl seam sweeps at
        three counter skews (pass). The logic bench around the model is not built.
    * - R2
      - Ring coefficient below 0.25 %/C at 100 C from moderate inversion, res_high_po's tc2 and the swing
        term.
      - O, B
      - Unit devices in the ute ~ -2 bin; shared-rail ring whose swing term adds to the coefficient.
-     - tc at every corner (CI, extracted core: @TC@).
+     - tc at every corner (CI, extracted core: smallest local coefficient 0.297 %/C at ss to 0.319 %/C at ff; 0.253 %/C at ss devices with low-resistance poly, 1.62 V, in the crossings).
    * - R3
      - Too few steps at slow, cold, high supply.
      - B, L
      - Design point S ~ 3000 at tt; resolution judged at both supply ends.
-     - conv at 0 C, 1.62 and 1.98 V, every corner (CI, extracted: @RES@); crossings: @RESX@.
+     - conv at 0 C, 1.62 and 1.98 V, every corner (CI, extracted: fewest 1927 at ss, 0 C, 1.98 V); crossings: 1727 at ff devices with res and cap high, 0 C, 1.98 V.
    * - R4
      - 8-bit counters wrap at fast, hot, low supply and read coldest.
      - O, L
      - 9-bit counters with a sticky carry that saturates the code.
      - tests/ctrl saturation at 15356, 16100 and 31000 steps (pass); conv at ff, 100 C, 1.62 V among the
-       crossings: @FFHOT@.
+       crossings: code 3107, error 0; the most steps of the crossings, 4659 at ss devices with low-resistance poly, 100 C, 1.98 V, are far under the counters' 15359.
    * - R5
      - Supply figure in the wrong unit.
      - O
      - The supply bench measures the code's supply and temperature slopes in one run and prints C per mV.
-     - tests/test_slopes.py (pass); supply at every corner (CI: @SUP@).
+     - tests/test_slopes.py (pass); supply at every corner (CI: 0.011-0.015 C/mV).
    * - R6
      - Ready detector: a fixed threshold times out at ss, or two copies of one current read ready at zero
        current.
      - O, L
      - Floor current not taken from the reference; power-on keeper; start-up judged against a forced start.
-     - bias at every corner: startup_ok 1, ready_stuck @STUCK@ (CI); tests/ctrl timeout cases (pass).
+     - bias at every corner: startup_ok 1, ready_stuck 7 nV to 14 uV (CI); tests/ctrl timeout cases (pass).
    * - R7
      - Crowbar through mid-level VDDA nets in power-down.
      - L
      - VDDA clamp with break-before-make; kit isolation cell first on every VDDA to VDD net.
-     - pd from a conversion at every corner (CI: @PD@).
+     - pd from a conversion at every corner (CI: 0.12-4.73 nA, worst ff, kit cells extracted).
    * - R8
      - Mismatch spread over 2% with 25 um^2 units.
      - B
      - Larger units where the current is set, each a separate instance.
-     - mismatch_spread, 30 fixed-seed samples at tt, 27 C (CI: @MM@).
+     - mismatch_spread, 30 fixed-seed samples at tt, 27 C (CI: 2.43%, missed (stretch); it was 2.06% with the schematic core. Two resizings with larger units were tried on the reference (doc/mrt_bias.md) and not adopted).
    * - R9
      - Header off-current and idle clock over budget; the header's drop moves the code.
      - B
      - Header pfet_01v8 at L = 0.5 um; clock gated behind the request synchroniser.
-     - pd at ff (CI: @PDFF@). The flow's idle power report and the model are not built.
+     - pd at ff (CI: 4.73 nA). The flow's idle power report and the model are not built.
    * - R10
      - A short wake pulse is lost by a sampling synchroniser.
      - L
      - Asynchronous capture of the wake edge, cleared on acceptance; a request while busy is kept.
-     - tests/ctrl: 1 ns pulses at random phase, a request during DECODE (pass); rewake (CI: @REWAKE@).
+     - tests/ctrl: 1 ns pulses at random phase, a request during DECODE (pass); rewake (CI: second code equal to the first, 0 steps from the waveform).
    * - R11
      - The ready timeout is shorter than its budget at ss, 0 C.
      - L
      - Timeout of 24 periods.
-     - tests/ctrl rdy just before and after the timeout (pass); conv and ramp at ss (CI: @WAKESS@).
+     - tests/ctrl rdy just before and after the timeout (pass); conv and ramp at ss (CI: wake_time 19.9 us at ss, 100 C; no timeout at any corner).
    * - R12
      - Reference headroom at ss, 1.62 V, 0 C with a standard-Vt p-mirror.
      - B
@@ -89,35 +89,35 @@ crossings), both of 2026-12-24, unless another run is named.
      - CI run time over budget.
      - B
      - Block benches for slopes; faults aimed at block benches; conv at relaxed tolerances.
-     - CI's own run time: @CITIME@.
+     - CI's own run time: open: 42 min on 8 cores (302 core-minutes) against the 30-minute aim. Per run: conv 100-176 s (56 runs), supply 12-14 min, tc 7-10 min, phase 4-5 min, ramp 3 min.
    * - C1
      - A stale ready flag lets a kept request start before the bias is up.
      - O
      - rdy synchroniser held clear while pd = 1; pd high for 4 whole periods before a request is accepted.
-     - rewake rows (CI: @REWAKE@); tests/ctrl back-to-back case (pass).
+     - rewake rows (CI: second code equal to the first, 0 steps from the waveform); tests/ctrl back-to-back case (pass).
    * - C2
      - Unequal restorer delays make phase codes vanish.
      - L
      - Restorer first stage trips near the taps' mid-swing; phase sweep on the extracted core.
-     - phase_sweep and phase_order at 0 C, every corner, 1.62 and 1.98 V (CI, extracted: @PHASE@).
+     - phase_sweep and phase_order at 0 C, every corner, 1.62 and 1.98 V (CI, extracted: every code, in order, at all ten points; widest step 1.58-1.92 times the mean).
    * - R14
      - The step count thresholds the taps at VDDA/2, which sits near the top of their swing at ss, 100 C,
        1.98 V: 80 steps of false error.
      - O
      - Threshold at half the ring's rail (the taps' own mid-swing) in steps.py and the tc and supply decks.
      - tests/test_steps.py known answer with taps 0 to 1.04 V under 1.98 V and 80 mV of ripple (pass; the
-       old threshold counts 2268 against 200); conv at ss, 100 C, 1.98 V in the crossings: @SSHOT@.
+       old threshold counts 2268 against 200); conv at ss, 100 C, 1.98 V in the crossings: the row function_ss_hot keeps that point (ss, 100 C, 1.98 V): 0 steps (signoff sim conv there, extracted core); the crossing ss devices with low-resistance poly, 100 C, 1.98 V gives 0 steps of error.
    * - R15
      - Ready trip at 92% of the reference's current at ff devices with res_high, 0 C, 1.98 V.
      - L
      - Floor chain of 16 devices: trip near half the least reference current.
      - bias rdy_trip_ratio, ready_margin rows at the five corners and the eight passive crossings
-       (CI: @TRIP@); planted fault ready_floor_short caught.
+       (CI: 0.14-0.21 at the five corners, 0.06-0.47 at the crossings); planted fault ready_floor_short caught.
    * - R16
      - Fewest steps and lowest coefficient move to fast devices with res_high.
      - L
      - Judged at the crossings.
-     - make crossings: resolution @RESX@, ring_tc @TCX@.
+     - make crossings: resolution 1727 at ff devices with res and cap high, 0 C, 1.98 V, ring_tc 0.253 %/C at ss devices with low-resistance poly, 1.62 V (met, thin).
    * - R17
      - A second timeout in a row gives no new err edge.
      - O
@@ -133,12 +133,12 @@ crossings), both of 2026-12-24, unless another run is named.
      - Wake-up measured from pd, not from the wake pin.
      - O
      - conv, ramp and rewake measure t_wake_us from wake_in at VDD/2 to done; pd to done is t_pd_done_us.
-     - wake_time and wake_time_ramp (CI, extracted: @WAKE@).
+     - wake_time and wake_time_ramp (CI, extracted: 19.4-19.9 us from the wake pin, worst ss, 100 C; after a ramp 19.4-19.6 us).
    * - R20
      - The supply figure came from a settled period, not from the raw code.
      - O
      - The supply bench counts each 16 us window from the ring's start to the strobe on the ring's taps.
-     - tests/test_slopes.py counted windows (pass); supply_sensitivity (CI: @SUP@).
+     - tests/test_slopes.py counted windows (pass); supply_sensitivity (CI: 0.011-0.015 C/mV).
    * - R21
      - Kit cells without junction areas.
      - O
@@ -158,5 +158,5 @@ crossings), both of 2026-12-24, unless another run is named.
      - The coefficient follows the reference's current level, so the resistor corner moves it (residual up
        to 3.5 C).
      - L
-     - @R24FIX@
-     - make crossings, one-point residual at every device corner with each resistor corner: @R24RES@.
+     - Not fixed. Two resizings of the reference (doc/mrt_bias.md) did not bring every corner within 2 C without slowing its start-up, and the design is unchanged. On the drawn core the residual fell without a change. The correction on the model is judged at the resistor corners next.
+     - make crossings, one-point residual at every device corner with each resistor corner: worst 2.74 C (ss devices, res low), 1.68-2.74 C at res low or high, within 0.84 C at nominal (before: 3.52 C on the schematic).

@@ -35,33 +35,41 @@ through d_cosim (Icarus), its outputs driving kit cells on VDD (bench/mrt_ctrl_i
 
 | row (the specification's limit) | limit | worst, where | status |
 |---|---|---|---|
-| function_tt: code against the steps on the ring's own waveform, tt at 0/27/100 C | <= 2 steps | 1 (tt, 0 C) | met, schematic |
-| function: the same at every corner, 0/27/100 C | <= 2 steps | 1 (tt 0 C; ff 27 and 100 C; fs 100 C) | met, schematic |
-| active_current at 1.8 V, 27 C, tt | <= 40 uA | 9.56 uA | met, schematic |
-| powerdown_current, analog half with header | <= 200 nA | 4.66 nA (ff, 1.98 V, 100 C) | met, schematic |
-| wake_time, power-down release to first code | <= 25 us | 19.0 us (ss; fs 100 C) | met, schematic |
-| wake_time_ramp, after a supply ramp from 0 V | <= 25 us | 19.0 us (ss) | met, schematic |
-| ring_tc, smallest local TC over 0-100 C | >= 0.25 %/C | 0.274 %/C (ss, 1.62 V) | met on the schematic; judged on the extracted core (pending) |
-| resolution, steps per window at 0 C, 1.62 and 1.98 V | >= 1600 | 2495 (ss, 1.98 V) | met on the schematic; judged on the extracted core (pending) |
-| supply_sensitivity at 27 C | <= 0.4 C/mV | 0.031 C/mV (sf) | met, schematic |
+| function_tt: code against the steps counted on the ring's own waveform, tt at 0/27/100 C | <= 2 steps | 0 | met |
+| function: the same at every corner, 0/27/100 C | <= 2 steps | 1 (ss, 27 C) | met |
+| active_current at 1.8 V, 27 C, tt | <= 40 uA | 9.46 uA | met |
+| powerdown_current, analog half with header | <= 200 nA | 4.73 nA (ff, 1.98 V, 100 C) | met |
+| wake_time, from the wake pin to the first code | <= 25 us | 19.89 us (ss, 100 C) | met |
+| wake_time_ramp, after a supply ramp from 0 V | <= 25 us | 19.64 us (ss, fs) | met |
+| ring_tc, smallest local TC over 0-100 C | >= 0.25 %/C | 0.297 %/C (ss, 1.62 V) | met |
+| resolution, steps per window at 0 C, 1.62 and 1.98 V | >= 1600 | 1927 (ss, 1.98 V) | met |
+| supply_sensitivity at 27 C, from counted windows | <= 0.4 C/mV | 0.015 C/mV (sf) | met |
 | cal_error after the one-point correction | <= 5 C | - | not measured: the model is not built (pending) |
 | model_agreement | <= 1 % | - | not measured: the model is not built (pending) |
-| bias_startup | >= 1 | 1 at every corner | met, schematic |
+| bias_startup | >= 1 | 1 at every corner | met |
 | logic_bench, logic_reset, flow slack and violations | 0 / >= 0 | - | not measured: not built (pending) |
-| mismatch_spread (stretch), 30 samples at 27 C | <= 2 % | 2.06 % | missed (stretch), schematic |
-| ready_stuck (own row): rdy with the start-up branch cut | <= 0.3 V | 14 uV (ff) | met, schematic |
-| rewake_repeat / rewake_function (own rows): kept request | <= 0.25 % / <= 2 steps | 0.03 % / 1 step (tt) | met, schematic |
+| mismatch_spread (stretch), 30 samples at 27 C | <= 2 % | 2.43 % | missed (stretch) |
+| function_ss_hot (own row): the same at ss, 100 C, 1.98 V, where the taps swing farthest below VDDA | <= 2 steps | 0 (signoff sim, after the CI run) | met |
+| ready_stuck (own row): rdy with the start-up branch cut | <= 0.3 V | 14 uV (ff) | met |
+| ready_margin (own row): ready trip over the reference's current | <= 0.6 | 0.21 (sf); 0.47 at the crossings | met |
+| phase_sweep, phase_order (own rows): every phase code, in order, strobe swept at 0 C | 0 / 0 | 0 / 0 at every corner and supply end | met |
+| rewake_repeat / rewake_function (own rows): kept request | <= 0.25 % / <= 2 steps | 0 % / 0 steps (tt) | met |
 
-Figures from `.ci/run` (`make test`: `signoff run signoff/mamringtherm.toml`, every bench at the five
-corners tt, ss 1.62 V 0 C, ff 1.98 V 100 C, sf, fs, and 30 mismatch samples) on a clean clone with an empty
-HOME, 2026-12-23: 22 minutes on 8 cores, verdict SIGNOFF OPEN (every failing item is on the pending list).
-All figures are schematic (transistors with junction areas and estimated wire loads): nothing is drawn or
-extracted yet, and the rows judged on the extracted core or on the model stay open in signoff/pending.
+Figures from `.ci/run` (`make test`) on a clean clone with an empty HOME, 2026-12-24: every bench at the five
+corners tt, ss (1.62 V, 0 C), ff (1.98 V, 100 C), sf and fs, and 30 mismatch samples; verdict SIGNOFF OPEN
+(every failing item is on the pending list), 42 minutes on 8 cores. Every figure is from transistors with
+the ring, the restorers and the latches extracted from their drawn layout (C only), the reference, ready
+detector and header as schematics with junction areas, and the kit cells extracted from the kit's layout.
+signoff prints "met on the schematic" for these rows because part of the macro is still schematic. Each
+drawn leaf also passes its own configuration (signoff/mrt_ring.toml, mrt_restore.toml, mrt_latch.toml:
+drc, lvs, pex and one row), and the reference and ready detector hold their rows at eight crossings of
+passives against transistors (signoff/mrt_bias_crossings.toml). The crossings outside CI are in
+doc/crossings.md, the review table in doc/design_review.rst, the failures met in doc/failures.md.
 
 ![One conversion at typical](doc/conv_tt.png)
 
-The conversion at typical (tt, 1.8 V, 27 C; schematic), from `make plot`: pd falls, VDDA rises, rdy comes,
-the ring runs 64 clock periods, the strobe latches the taps and done marks the code.
+The conversion at typical (tt, 1.8 V, 27 C, core extracted), from `make plot`: pd falls, VDDA rises, rdy
+comes, the ring runs 64 clock periods, the strobe latches the taps and done marks the code.
 
 ## Use
 
@@ -70,9 +78,12 @@ the ring runs 64 clock periods, the strobe latches the taps and done marks the c
                   then `signoff run` on every configuration in signoff/
     make plot     doc/conv_tt.png from a fresh conversion at typical
     make bench B=NAME C=CORNER    one bench at one corner while designing
+    make layout   the drawn ring, restorers and latches (build/layout/, never committed)
+    make layout-plot   doc/core_layout.png from the built GDS (KLayout's Python module)
+    make crossings     each block's bench at the crossings of the ranges, once, outside CI
 
 `signoff` is the project's sign-off tool and the project needs it (with ngspice 45 and its Icarus bridge,
-Icarus Verilog, Python 3 and the SKY130 kit under $PDK_ROOT). Its last line is the verdict: only
+Icarus Verilog, Magic, Python 3 and the SKY130 kit under $PDK_ROOT). Its last line is the verdict: only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is on the pending list, signoff/pending.
 
 ## Ports (mrt_top)
@@ -90,9 +101,14 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is on the pend
 ## Files
 - spice/: the analog blocks, one subcircuit a file (leaves: mrt_header, mrt_bias, mrt_ready, mrt_ring,
   mrt_restore, mrt_latch; levels above: mrt_core, mrt_analog).
+- layout/: one Magic script a drawn leaf (mrt_ring, mrt_restore, mrt_latch) and plot.py for the picture.
 - rtl/: the conversion control; bench/mrt_ctrl_io.spice: its co-simulation harness for ngspice.
-- bench/: plain ngspice decks, one per row (conv, ramp, pd, tc, supply, bias, rewake) and the core's block
-  bench; steps.py (the step count on the ring's own waveform) and slopes.py (tc and supply slopes), with
-  their tests in tests/.
-- signoff/: the configuration (mamringtherm.toml), an unchanged copy of the locked limits, and the pending list.
-- doc/failures.md: each design failure met (cause, fix); doc/review.md: the project's review table.
+- bench/: plain ngspice decks (conv, ramp, pd, tc, supply, bias, phase, rewake, and the leaves' own ring,
+  restore, latch, core); steps.py (the step count on the ring's own waveform), slopes.py (tc and supply
+  slopes) and phase.py (the phase sweep), with their tests in tests/.
+- crossings/: the crossing corners (outside CI) and table.py, which makes the crossings table.
+- signoff/: the macro's configuration (mamringtherm.toml), an unchanged copy of the locked limits, the
+  drawn leaves' and the crossing reference's configurations, and the pending list.
+- tests/: the measurement scripts' tests, the control's Icarus test (tests/ctrl) and the planted faults
+  (tests/faults).
+- doc/: a note for each block, the layout, the crossings, the failures met and the review table.
