@@ -37,7 +37,7 @@ bench: $(VVP) layout
 # the drawn core: one short Magic script a leaf, GDS under build/layout/ (never committed)
 layout: $(LEAVES:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout
 	cd build/layout && rm -f $*.gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "layout: $@ was not written (build/layout/$*.log)"; exit 1; }

@@ -15,56 +15,7 @@ set strobe_track {4.205 4.375}                     ;# li, level with the pfets' 
 set sdn_track {4.65 4.95}                          ;# metal2
 set line_start 6.5
 
-# HELPERS
-proc um {value} { return [format %.3fum $value] }
-
-proc rect {layer x1 y1 x2 y2} {
-  box [um $x1] [um $y1] [um $x2] [um $y2]
-  paint $layer
-}
-
-# getcell puts the middle of the device's extent, gate pads included, on the point,
-# so a device with a pad on one side only is shifted to keep its diffusion at y.
-proc device {name type x y w l args} {
-  set gen sky130_fd_pr__${type}_01v8
-  set p [sky130::${gen}_defaults]
-  dict set p w $w
-  dict set p l $l
-  dict set p guard 0
-  dict set p topc 0
-  dict set p botc 0
-  dict set p viagate 0
-  foreach {key value} $args { dict set p $key $value }
-  set shift [expr {$type eq "nfet" ? 0.155 : 0.18}]
-  set origin [expr {$y + $w / 2.0 + ([dict get $p topc] - [dict get $p botc]) * $shift}]
-  box 0 0 0 0
-  magic::gencell sky130::$gen $name {*}$p
-  select cell $name
-  set def [instance list celldef]
-  delete
-  getcell $def child 0 0 parent [um $x] [um $origin]
-  identify $name
-  select clear
-}
-
-proc via1 {x y} {
-  rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-  rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-  rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc mcon {x y} {
-  rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-  rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-  rect $layer $x1 $y1 $x2 $y2
-  label $name c $layer
-  port make
-}
-
-proc up {y dy} { return [expr {$y + $dy}] }
+source [file join [file dirname [info script]] common.tcl]
 
 # SLICE
 # Transmission gate on the left, keeper in the middle, inverter on the right.
@@ -73,12 +24,12 @@ set c [expr {$pitch / 2.0}]
 set xt [expr {$c - 2.005}]
 set xi [expr {$c + 2.005}]
 
-device xn_t nfet $xt $yn 0.84 0.15 topc 1 viagate 100
-device xn_k nfet $c  $yn 0.42 2    botc 1
-device xn_i nfet $xi $yn 0.42 0.15
-device xp_t pfet $xt $yp 0.84 0.15 botc 1 viagate 100
-device xp_k pfet $c  $yp 0.42 2
-device xp_i pfet $xi $yp 0.42 0.15 topc 1
+device xn_t nfet_01v8 $xt $yn 0.84 0.15 topc 1 viagate 100
+device xn_k nfet_01v8 $c  $yn 0.42 2    botc 1
+device xn_i nfet_01v8 $xi $yn 0.42 0.15
+device xp_t pfet_01v8 $xt $yp 0.84 0.15 botc 1 viagate 100
+device xp_k pfet_01v8 $c  $yp 0.42 2
+device xp_i pfet_01v8 $xi $yp 0.42 0.15 topc 1
 
 rect poly [expr {$c - 1.0}] [up $yn 0.5] [expr {$c + 1.0}] [up $yp -0.08]
 rect poly [expr {$xi - 0.075}] [up $yn 0.5] [expr {$xi + 0.075}] [up $yp -0.08]
@@ -124,19 +75,19 @@ set x3 [expr {$xa + 1.755}]
 set x2 [expr {$x3 + 2.08}]
 set x1 [expr {$x2 + 2.08}]
 
-device xn_p  nfet $xo $yn 0.84 0.15
-device xp_p  pfet $xo $yp 1.68 0.15 botc 1 viagate 100
-device xn_b  nfet $xb $yn 0.84 0.15
-device xp_b  pfet $xb $yp 0.42 0.15 topc 1 viagate 100
-device xn_a  nfet $xa $yn 0.84 0.15
-device xp_a  pfet $xa $yp 0.42 0.15 topc 1
+device xn_p  nfet_01v8 $xo $yn 0.84 0.15
+device xp_p  pfet_01v8 $xo $yp 1.68 0.15 botc 1 viagate 100
+device xn_b  nfet_01v8 $xb $yn 0.84 0.15
+device xp_b  pfet_01v8 $xb $yp 0.42 0.15 topc 1 viagate 100
+device xn_a  nfet_01v8 $xa $yn 0.84 0.15
+device xp_a  pfet_01v8 $xa $yp 0.42 0.15 topc 1
 # polycov 20 keeps an L = 1 gate pad to one contact, so the drain beside it can pass on li.
-device xn_d3 nfet $x3 $yn 0.42 1 botc 1 polycov 20
-device xp_d3 pfet $x3 $yp 0.42 1
-device xn_d2 nfet $x2 $yn 0.42 1 botc 1 polycov 20
-device xp_d2 pfet $x2 $yp 0.42 1
-device xn_d1 nfet $x1 $yn 0.42 1
-device xp_d1 pfet $x1 $yp 0.42 1 topc 1 polycov 20
+device xn_d3 nfet_01v8 $x3 $yn 0.42 1 botc 1 polycov 20
+device xp_d3 pfet_01v8 $x3 $yp 0.42 1
+device xn_d2 nfet_01v8 $x2 $yn 0.42 1 botc 1 polycov 20
+device xp_d2 pfet_01v8 $x2 $yp 0.42 1
+device xn_d1 nfet_01v8 $x1 $yn 0.42 1
+device xp_d1 pfet_01v8 $x1 $yp 0.42 1 topc 1 polycov 20
 
 foreach x [list $xo $xb $xa] {
   rect poly [expr {$x - 0.075}] [up $yn 0.9] [expr {$x + 0.075}] [up $yp -0.08]
