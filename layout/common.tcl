@@ -48,3 +48,19 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 proc up {y dy} { return [expr {$y + $dy}] }
+
+# well, substrate and n-well tap strips, and the VSS and VDDA rail pins along a leaf of the given width;
+# the n-tap strip's bottom edge is at ntap_y
+proc rails {width ntap_y nwell_bottom height vss_rail vdda_rail} {
+  rect nwell 0 $nwell_bottom $width $height
+  rect psubdiff 0.2 0.13 [expr {$width - 0.2}] 0.45
+  rect psubdiffcont 0.35 0.205 [expr {$width - 0.35}] 0.375
+  rect li 0.2 0.13 [expr {$width - 0.2}] 0.45
+  rect mcon 0.35 0.205 [expr {$width - 0.35}] 0.375
+  rect nsubdiff 0.2 $ntap_y [expr {$width - 0.2}] [expr {$ntap_y + 0.34}]
+  rect nsubdiffcont 0.35 [expr {$ntap_y + 0.085}] [expr {$width - 0.35}] [expr {$ntap_y + 0.255}]
+  rect li 0.2 $ntap_y [expr {$width - 0.2}] [expr {$ntap_y + 0.34}]
+  rect mcon 0.35 [expr {$ntap_y + 0.085}] [expr {$width - 0.35}] [expr {$ntap_y + 0.255}]
+  pin VSS metal1 0 [lindex $vss_rail 0] $width [lindex $vss_rail 1]
+  pin VDDA metal1 0 [lindex $vdda_rail 0] $width [lindex $vdda_rail 1]
+}

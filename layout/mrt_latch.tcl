@@ -162,18 +162,7 @@ foreach k $order column {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
 # LINES AND RAILS
 rect metal1 $line_start [lindex $p_line 0] [expr {$xp + 0.115}] [lindex $p_line 1]
 rect metal1 $line_start [lindex $pn_line 0] [expr {$xpn + 0.13}] [lindex $pn_line 1]
-rect nwell 0 $nwell_bottom $width $height
-
-rect psubdiff 0.2 0.13 [expr {$width - 0.2}] 0.45
-rect psubdiffcont 0.35 0.205 [expr {$width - 0.35}] 0.375
-rect li 0.2 0.13 [expr {$width - 0.2}] 0.45
-rect mcon 0.35 0.205 [expr {$width - 0.35}] 0.375
-rect nsubdiff 0.2 5.53 [expr {$width - 0.2}] 5.87
-rect nsubdiffcont 0.35 5.615 [expr {$width - 0.35}] 5.785
-rect li 0.2 5.53 [expr {$width - 0.2}] 5.87
-rect mcon 0.35 5.615 [expr {$width - 0.35}] 5.785
-pin VSS metal1 0 [lindex $vss_rail 0] $width [lindex $vss_rail 1]
-pin VDDA metal1 0 [lindex $vdda_rail 0] $width [lindex $vdda_rail 1]
+rails $width 5.53 $nwell_bottom $height $vss_rail $vdda_rail
 pin strobe metal2 [expr {$x1 - 0.13}] [expr {$height - 0.6}] [expr {$x1 + 0.13}] $height
 
 gds write mrt_latch

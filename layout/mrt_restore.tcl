@@ -67,18 +67,7 @@ foreach k $order column {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
 }
 
 # RAILS
-rect nwell 0 $nwell_bottom $width $height
-
-rect psubdiff 0.2 0.13 [expr {$width - 0.2}] 0.45
-rect psubdiffcont 0.35 0.205 [expr {$width - 0.35}] 0.375
-rect li 0.2 0.13 [expr {$width - 0.2}] 0.45
-rect mcon 0.35 0.205 [expr {$width - 0.35}] 0.375
-rect nsubdiff 0.2 4.98 [expr {$width - 0.2}] 5.32
-rect nsubdiffcont 0.35 5.065 [expr {$width - 0.35}] 5.235
-rect li 0.2 4.98 [expr {$width - 0.2}] 5.32
-rect mcon 0.35 5.065 [expr {$width - 0.35}] 5.235
-pin VSS metal1 0 [lindex $vss_rail 0] $width [lindex $vss_rail 1]
-pin VDDA metal1 0 [lindex $vdda_rail 0] $width [lindex $vdda_rail 1]
+rails $width 4.98 $nwell_bottom $height $vss_rail $vdda_rail
 
 gds write mrt_restore
 quit -noprompt
