@@ -6,6 +6,8 @@
 #   make bench B=NAME [C=tt]   one bench at one corner while designing
 #   make layout  the drawn ring, restorers and latches (build/layout/*.gds); make layout-plot draws them
 #   make crossings   the benches at the crossings of the ranges, once, outside CI
+#   make fit     model/fit.txt, the one-point correction's typical fit, from the cal bench at tt
+#   make datasheet [RUN=build/signoff/mamringtherm]   doc/datasheet.md and its curves from a signoff run
 
 SHELL   := /bin/bash
 PYTHON  ?= python3
@@ -16,7 +18,7 @@ CTRL_RTL := rtl/mrt_clkgate.sv rtl/mrt_sync2.sv rtl/mrt_coarse.sv rtl/mrt_tapdec
 VVP     := build/mrt_ctrl.vvp
 C       ?= tt
 
-.PHONY: all conv test test-steps test-ctrl signoff bench plot clean layout crossings layout-plot
+.PHONY: all conv test test-steps test-ctrl signoff bench plot clean layout crossings layout-plot fit datasheet
 
 LEAVES  := mrt_ring mrt_restore mrt_latch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -67,6 +69,23 @@ crossings: $(VVP) layout
 	  > $(XOUT)/conv_$$1.log 2>&1'
 	$(PYTHON) crossings/table.py $(XOUT)/*.log > $(XOUT)/table.md
 	cat $(XOUT)/table.md
+
+# the correction's fit: the cal bench at tt fits the model's codes there and writes the fit in its folder
+# (model/bench.py); signoff's rebuilt check compares that fresh fit with the committed one on every run
+FIT_RUN := build/fit
+FIT_OUT := $(FIT_RUN)/spec/cal/tt_vdd_1.8/fit.txt
+
+fit: $(VVP) layout
+	rm -rf $(FIT_RUN)
+	-signoff sim $(CONFIG) cal --corner tt --samples 0 --out $(FIT_RUN)
+	@test -s $(FIT_OUT) || { echo "fit: $(FIT_OUT) was not written"; exit 1; }
+	cp $(FIT_OUT) model/fit.txt
+
+# the datasheet from a whole signoff run (its spec/table.md, values.csv and run folders)
+RUN ?= build/signoff/mamringtherm
+
+datasheet: build/venv/bin/python
+	build/venv/bin/python doc/datasheet.py $(RUN)
 
 test: test-steps test-ctrl signoff
 

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed once before design work (R1-R13), and the first cut on transistors was reviewed again
-(C1, C2 from a second reading, R14-R24 from the review of the first cut). Each finding is listed with its
+(C1, C2 from a second reading, R14-R24 from the review of the first cut; R25 from the flow's first run). Each finding is listed with its
 failing case, its severity (O ordinary operation, L limits and crossings, B budgets), the fix or the reason
 for none, and the test or run that covers it with its result. "Schematic" means hand-written subcircuits with
 junction areas and wire estimates, "extracted" the drawn ring, restorers and latches extracted by signoff.
@@ -147,16 +147,27 @@ crossings), both of 2026-12-24, unless another run is named.
    * - R22
      - Unconstrained crossings for the flow.
      - B
-     - Not fixed yet: the flow script is not written.
-     - Pending (flow rows in signoff/pending).
+     - ta, tb and wake are clocks of their own in flow/mrt_ctrl.sdc; each crossing is bounded at 20 ns with
+       no hold check, with its reason.
+     - flow: check_setup lists no unconstrained endpoint on the Yosys netlist or the routed design
+       (unconstrained_endpoints 0); flow_setup_slack, flow_hold_slack, flow_violations (CI).
    * - R23
      - A reset test that never sees a reset edge.
      - L
-     - Not fixed yet: the reset test is not written.
-     - Pending (logic_reset in signoff/pending).
+     - bench/reset_tb.sv drives rst_n from 1 or x to 0, with clk running, stopped low and stopped high, and
+       checks after the reset edge and after the first clk edge in reset, on the RTL and on the netlist.
+     - logic_reset and logic_reset_values (CI); a missing reset of done is counted in all 14 cases on
+       the netlist and only in the clk-stopped ones on the RTL (scratch copy, outside CI).
    * - R24
      - The coefficient follows the reference's current level, so the resistor corner moves it (residual up
        to 3.5 C).
      - L
-     - Not fixed. Two resizings of the reference (doc/mrt_bias.md) did not bring every corner within 2 C without slowing its start-up, and the design is unchanged. On the drawn core the residual fell without a change. The correction on the model is judged at the resistor corners next.
+     - Not fixed. Two resizings of the reference (doc/mrt_bias.md) did not bring every corner within 2 C without slowing its start-up, and the design is unchanged. On the drawn core the residual fell without a change. The one-point correction on the model is judged at every device corner with each resistor corner (signoff/mrt_cal_crossings.toml).
      - make crossings, one-point residual at every device corner with each resistor corner: worst 2.74 C (ss devices, res low), 1.68-2.74 C at res low or high, within 0.84 C at nominal (before: 3.52 C on the schematic).
+   * - R25
+     - The control leaks ~3.7 uA at ff, 100 C (flow's power report at ff_100C_1v95: 7.3 uW for 498 cells,
+       85 flip-flops), so the macro as a whole is not sub-microamp in power-down at that corner.
+     - B
+     - Not fixed: the code and valid registers hold while idle, and the kit's hd cells leak ~35 nW a
+       flip-flop there. The specification reports the logic's leakage and binds only the analog half's.
+     - flow.logic_leakage_na (goal, CI); the sum with pd's figure is in the README.

@@ -1,0 +1,747 @@
+#!/usr/bin/env python3
+import csv
+import datetime
+import json
+import math
+import os
+import re
+import sys
+import tomllib
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DOC = os.path.join(ROOT, "doc")
+N2 = 30             # phase steps per ring period (2N, N = 15)
+T_WINDOW = 16e-6    # count window, 64 periods of the 4 MHz clk
+HOST_PINS = ["clk", "rst_n", "wake", "code", "valid", "done", "err"]
+COLOURS = {"tt": "k", "ss": "tab:blue", "ff": "tab:red", "sf": "tab:green", "fs": "tab:orange"}
+SHORT = {
+    "function_tt": "code error against the ring's own count, tt",
+    "function": "code error against the ring's own count",
+    "function_ss_hot": "code error at ss, 100 C, 1.98 V",
+    "active_current": "active supply current",
+    "powerdown_current": "power-down supply current",
+    "wake_time": "wake to code",
+    "wake_time_ramp": "wake to code after a supply ramp",
+    "ring_tc": "smallest local TC of the ring frequency",
+    "resolution": "phase steps in one window at 0 C",
+    "supply_sensitivity": "supply sensitivity before correction",
+    "cal_error": "error after the one-point correction",
+    "cal_error_stretch": "error after the one-point correction (stretch)",
+    "model_agreement": "model against transistors",
+    "mismatch_spread": "raw-code spread under mismatch (sigma/mean)",
+    "bias_startup": "reference start-up",
+    "logic_bench": "failed checks, logic bench",
+    "logic_reset": "unknown outputs after reset",
+    "logic_reset_values": "wrong values after reset",
+    "flow_setup_slack": "setup slack of the control",
+    "flow_hold_slack": "hold slack of the control",
+    "flow_violations": "routing and antenna violations",
+    "ready_stuck": "rdy with the start-up branch cut",
+    "ready_margin": "ready trip over the reference current",
+    "phase_sweep": "missing phase codes",
+    "phase_order": "phase codes out of order",
+    "rewake_repeat": "kept request, code difference",
+    "rewake_function": "kept request, code error",
+    "code_noise": "code noise, estimate",
+}
+SOURCE_OF_BENCH = {"model": "model", "cal": "model", "logic": "RTL (Icarus)",
+                   "logic_reset": "RTL and netlist (Icarus)", "flow": "OpenROAD flow"}
+
+
+class DataError(Exception):
+    pass
+
+
+def read(path):
+    try:
+        with open(path) as fh:
+            return fh.read()
+    except OSError as e:
+        raise DataError(f"cannot read {path}: {e.strerror}")
+
+
+def number(text, what):
+    try:
+        v = float(text)
+    except ValueError:
+        raise DataError(f"{what}: {text!r} is not a number")
+    if not math.isfinite(v):
+        raise DataError(f"{what}: {text!r} is not a number")
+    return v
+
+
+def printed(path, names=None):
+    """{name: value} of the lines 'name = number' of a log; a name printed twice is an error."""
+    out = {}
+    for name, text in re.findall(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", read(path), re.M):
+        if names is not None and not re.fullmatch(names, name):
+            continue
+        if name in out:
+            raise DataError(f"{path}: {name} is printed twice")
+        out[name] = number(text, f"{path}: {name}")
+    return out
+
+
+def folder_of(where):
+    return where.split(",")[0].strip().replace(" ", "_").replace("=", "_")
+
+
+def corner_of(where):
+    return where.split()[0].rstrip(",")
+
+
+def conditions_of(where):
+    return dict(re.findall(r"(\w+)=([^\s,]+)", where.split(",")[0]))
+
+
+# ---- RUN FOLDER: TABLE, VALUES, REPORT
+
+class Row:
+    def __init__(self, name, about, limit, unit, status, stretch, bench):
+        self.name, self.about, self.limit, self.unit = name, about, limit, unit
+        self.status, self.stretch, self.bench = status, stretch, bench
+        self.points = []        # (where, value, netlist)
+        self.reason = ""
+
+
+def config_rows():
+    """{about or name: (name, bench, stretch)} of the macro's configuration and what it includes."""
+    path = os.path.join(ROOT, "signoff", "mamringtherm.toml")
+    try:
+        top = tomllib.loads(read(path))
+        parts = [top] + [tomllib.loads(read(os.path.join(ROOT, inc))) for inc in
+                         ([top["include"]] if isinstance(top.get("include"), str) else top.get("include", []))]
+    except tomllib.TOMLDecodeError as e:
+        raise DataError(f"{path}: {e}")
+    rows = {}
+    for part in parts:
+        for spec in part.get("spec", []):
+            rows[spec.get("about") or spec["name"]] = (spec["name"], spec["figure"].split(".")[0],
+                                                       bool(spec.get("stretch")))
+    return rows
+
+
+def read_table(run):
+    path = os.path.join(run, "spec", "table.md")
+    lines = [ln for ln in read(path).splitlines() if ln.startswith("|")]
+    head = [c.strip() for c in re.split(r"(?<!\\)\|", lines[0])[1:-1]] if lines else []
+    if head != ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]:
+        raise DataError(f"{path}: not a signoff specification table")
+    out = []
+    for ln in lines[2:]:
+        cells = [c.strip().replace("\\|", "|") for c in re.split(r"(?<!\\)\|", ln)[1:-1]]
+        if len(cells) != 8:
+            raise DataError(f"{path}: a row with {len(cells)} cells: {ln[:80]}")
+        out.append(dict(zip(head, cells)))
+    if not out:
+        raise DataError(f"{path}: no rows")
+    return out
+
+
+def read_values(run):
+    path = os.path.join(run, "spec", "values.csv")
+    read(path)
+    with open(path, newline="") as fh:
+        reader = csv.DictReader(fh)
+        if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
+            raise DataError(f"{path}: columns {reader.fieldnames}, not row, where, value, unit, netlist")
+        values = {}
+        for n, rec in enumerate(reader, 2):
+            values.setdefault(rec["row"], []).append(
+                (rec["where"], number(rec["value"], f"{path} line {n}"), rec["netlist"]))
+    return values
+
+
+def run_rows(run):
+    known = config_rows()
+    values = read_values(run)
+    rows = []
+    for cells in read_table(run):
+        if cells["Row"] not in known:
+            raise DataError(f"table.md row {cells['Row'][:60]!r} is not in signoff/mamringtherm.toml: "
+                            "the run and the configuration differ")
+        name, bench, stretch = known[cells["Row"]]
+        status = re.sub(r" \(stretch\)$", "", cells["Status"])
+        row = Row(name, cells["Row"], cells["Limit"], cells["Unit"], status, stretch, bench)
+        row.points = values.pop(name, [])
+        if cells["Worst"]:
+            if not row.points:
+                raise DataError(f"{name}: table.md gives {cells['Worst']}, values.csv has no value")
+            least, greatest = (number(cells[k], f"table.md {name} {k}") for k in ("Least", "Greatest"))
+            got = [v for _, v, _ in row.points]
+            if not (close(min(got), least) and close(max(got), greatest)):
+                raise DataError(f"{name}: table.md and values.csv disagree ({least:g}-{greatest:g} "
+                                f"against {min(got):g}-{max(got):g})")
+        elif row.points:
+            raise DataError(f"{name}: values.csv has values, table.md none")
+        rows.append(row)
+    if values:
+        raise DataError(f"values.csv rows that table.md does not list: {', '.join(values)}")
+    missing = [name for name, _, _ in known.values() if name not in [r.name for r in rows]]
+    return rows, missing
+
+
+def close(a, b):
+    return abs(a - b) <= 1e-4 * max(abs(a), abs(b)) + 1e-300
+
+
+def run_date(run):
+    stamp = os.path.getmtime(os.path.join(run, "spec", "values.csv"))
+    return datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).strftime("%Y-%m-%d")
+
+
+def report_of(run):
+    path = os.path.join(run, "report.json")
+    if not os.path.exists(path):
+        return {}
+    try:
+        return json.loads(read(path))
+    except json.JSONDecodeError as e:
+        raise DataError(f"{path}: {e}")
+
+
+def reasons(rows, report):
+    """Why a row was not measured: the run's own words, then the pending list's."""
+    spec = report.get("checks", {}).get("spec", {})
+    said = {item["name"]: item.get("text", "") for item in spec.get("items", [])}
+    for note in spec.get("notes", []):
+        m = re.match(r"stretch row (\w+), not measured: (.*)", note)
+        if m:
+            said[m.group(1)] = m.group(2)
+    pending = {}
+    for ln in read(os.path.join(ROOT, "signoff", "pending")).splitlines():
+        m = re.match(r"mamringtherm:spec:(\w+)\s+(.*)", ln)
+        if m:
+            pending[m.group(1)] = m.group(2).strip()
+    for row in rows:
+        row.reason = "; ".join(x for x in (said.get(row.name, ""), pending.get(row.name, "")) if x)
+    return pending
+
+
+# ---- CHARACTERISTICS TABLE
+
+def fmt(v):
+    if v == 0:
+        return "0"
+    if abs(v) >= 1e4 or abs(v) < 1e-3:
+        return f"{v:.3g}"
+    return f"{v:.4g}"
+
+
+def typical(row):
+    tt = [(w, v) for w, v, _ in row.points if corner_of(w) == "tt"]
+    if not tt:
+        return None
+    at27 = [(w, v) for w, v in tt if conditions_of(w).get("temp", "27") == "27"]
+    pick = [v for _, v in (at27 or tt)]
+    return min(pick) if row.limit.startswith("at least") else max(pick)
+
+
+def conditions_text(row, corners):
+    seen = [corner_of(w) for w, _, _ in row.points]
+    names = [c for c in corners if c in seen]
+    text = f"{len(names)} corners" if len(names) == len(corners) > 1 else " ".join(names)
+    temps = sorted({float(conditions_of(w)["temp"]) for w, _, _ in row.points if "temp" in conditions_of(w)})
+    vdds = sorted({float(conditions_of(w)["vdd"]) for w, _, _ in row.points if "vdd" in conditions_of(w)})
+    if temps:
+        text += ", " + "/".join(f"{t:g}" for t in temps) + " C"
+    if vdds:
+        text += ", " + "/".join(f"{v:g}" for v in vdds) + " V"
+    samples = re.search(r"(\d+) samples", " ".join(w for w, _, _ in row.points))
+    if samples:
+        text += f", {samples.group(1)} samples"
+    return text
+
+
+def source_text(row, extracted):
+    if row.bench in SOURCE_OF_BENCH:
+        return SOURCE_OF_BENCH[row.bench]
+    kinds = {n for _, _, n in row.points}
+    if kinds == {"schematic"}:
+        return "extracted core" if extracted else "schematic"
+    if kinds <= {"layout", "configured"}:
+        return "extracted"
+    raise DataError(f"{row.name}: netlist column {sorted(kinds)} not understood")
+
+
+def limit_text(limit, unit=""):
+    if limit == "no limit":
+        return "-"
+    text = limit.replace("at most ", "<= ").replace("at least ", ">= ")
+    return f"{text} {unit}".strip()
+
+
+def scaled(row):
+    """Values and unit for the table: volts under 1 mV are given in uV."""
+    got = [v for _, v, _ in row.points]
+    if row.unit == "V" and got and max(abs(v) for v in got) < 1e-3:
+        return 1e6, "uV"
+    return 1.0, row.unit
+
+
+def characteristics(rows, corners, extracted, date):
+    out = ["| parameter | row | conditions | min | typ | max | unit | limit | status | source | run |",
+           "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        title = SHORT.get(row.name, row.about)
+        status = row.status.replace(" on the schematic", "") + (" (stretch)" if row.stretch else "")
+        scale, unit = scaled(row)
+        if row.points:
+            got = [v * scale for _, v, _ in row.points]
+            typ = typical(row)
+            cells = [conditions_text(row, corners), fmt(min(got)), "-" if typ is None else fmt(typ * scale),
+                     fmt(max(got))]
+        else:
+            cells = ["-", "-", "-", "-"]
+        source = source_text(row, extracted) if row.points else SOURCE_OF_BENCH.get(row.bench, "-")
+        out.append("| " + " | ".join([title, f"`{row.name}`", *cells, unit, limit_text(row.limit, row.unit),
+                                      status, source, date if row.points else "-"]) + " |")
+    return "\n".join(out)
+
+
+# ---- CURVES
+
+def tc_codes(run, rows):
+    """{corner: [(T, code)]} from the tc bench's frequencies, code = 2N f Tw."""
+    row = next((r for r in rows if r.name == "ring_tc"), None)
+    if row is None or not row.points:
+        raise DataError("the run has no ring_tc row, so no tc bench to draw the code against temperature from")
+    out = {}
+    for where, _, _ in row.points:
+        path = os.path.join(run, "spec", "tc", folder_of(where), "run.log")
+        f = printed(path, r"f_\d+")
+        temps = sorted(int(k[2:]) for k in f)
+        if not temps or temps[0] != 0 or temps[-1] != 100:
+            raise DataError(f"{path}: the frequencies do not run from f_0 to f_100")
+        out[corner_of(where)] = [(t, N2 * T_WINDOW * f[f"f_{t}"]) for t in temps]
+    return out
+
+
+def conv_codes(run, rows):
+    """{corner: [(T, code)]}: the conversions of the function row, each its own run folder's code."""
+    row = next((r for r in rows if r.name == "function"), None)
+    out = {}
+    for where, _, _ in (row.points if row else []):
+        path = os.path.join(run, "spec", "conv", folder_of(where), "run.log")
+        code = printed(path, r"code").get("code")
+        if code is None:
+            raise DataError(f"{path}: no code printed")
+        out.setdefault(corner_of(where), []).append((float(conditions_of(where)["temp"]), code))
+    return out
+
+
+def supply_codes(run, rows):
+    row = next((r for r in rows if r.name == "supply_sensitivity"), None)
+    if row is None or not row.points:
+        raise DataError("the run has no supply_sensitivity row, so no supply bench")
+    out = {}
+    for where, _, _ in row.points:
+        path = os.path.join(run, "spec", "supply", folder_of(where), "post.log")
+        got = printed(path, r"code_v\d+")
+        if sorted(got) != ["code_v162", "code_v180", "code_v198"]:
+            raise DataError(f"{path}: expected code_v162, code_v180 and code_v198")
+        out[corner_of(where)] = [(int(k[6:]) / 100, v) for k, v in sorted(got.items())]
+    return out
+
+
+def cal_errors(run, rows):
+    row = next((r for r in rows if r.name == "cal_error"), None)
+    if row is None or not row.points:
+        return None
+    out = {}
+    for where, _, _ in row.points:
+        path = os.path.join(run, "spec", "cal", folder_of(where), "command.log")
+        est = printed(path, r"t_est_\d+")
+        if len(est) < 3:
+            raise DataError(f"{path}: fewer than three t_est_ figures")
+        out[corner_of(where)] = sorted((int(k[6:]), v - int(k[6:])) for k, v in est.items())
+    return out
+
+
+def noise_figures(run):
+    """{corner: figures} of the noise bench, if the run has it."""
+    base = os.path.join(run, "spec", "noise")
+    if not os.path.isdir(base):
+        return {}
+    out = {}
+    for sub in sorted(os.listdir(base)):
+        path = os.path.join(base, sub, "post.log")
+        got = printed(path, r"feed_noise_ppm|below_1khz_pct|code_est|dcode_dc|code_noise_rms_steps|code_noise_rms_c")
+        if len(got) != 6:
+            raise DataError(f"{path}: the noise figures are not all there")
+        out[sub] = got
+    return out
+
+
+def slope_at(codes, t):
+    pts = sorted(codes)
+    for (t1, c1), (t2, c2) in zip(pts, pts[1:]):
+        if t1 <= t <= t2:
+            return (c2 - c1) / (t2 - t1)
+    raise DataError(f"no tc points around {t} C")
+
+
+def figure():
+    fig, ax = plt.subplots(figsize=(6, 4))
+    ax.grid(True, lw=0.4, alpha=0.5)
+    return fig, ax
+
+
+STAMP = {}
+
+
+def save(fig, name):
+    fig.tight_layout()
+    fig.savefig(os.path.join(DOC, name), dpi=100, metadata=STAMP)
+    plt.close(fig)
+
+
+def plot_code_temp(tc, conv, corners):
+    fig, ax = figure()
+    for c in corners:
+        if c in tc:
+            t, code = zip(*tc[c])
+            ax.plot(t, code, "-", color=COLOURS.get(c), lw=1.2, label=c)
+        if c in conv:
+            t, code = zip(*sorted(conv[c]))
+            ax.plot(t, code, "o", color=COLOURS.get(c), ms=4, mfc="none")
+    ax.set_xlabel("temperature (C)")
+    ax.set_ylabel("raw code (steps)")
+    ax.set_title("raw code against temperature; lines 2N f Tw, circles conversions", fontsize=9)
+    ax.legend(fontsize=8)
+    save(fig, "ds_code_temp.png")
+
+
+def plot_code_supply(supply, corners):
+    fig, ax = figure()
+    for c in corners:
+        if c in supply:
+            v, code = zip(*supply[c])
+            ax.plot(v, code, "o-", color=COLOURS.get(c), lw=1.2, ms=4, label=c)
+    ax.set_xlabel("VDD (V)")
+    ax.set_ylabel("raw code (steps), 27 C")
+    ax.set_title("raw code against supply at 27 C, counted windows", fontsize=9)
+    ax.legend(fontsize=8, loc="center left", bbox_to_anchor=(1.0, 0.5))
+    save(fig, "ds_code_supply.png")
+
+
+def plot_cal(errors, corners):
+    fig, ax = figure()
+    for c in corners:
+        if c in errors:
+            t, e = zip(*errors[c])
+            ax.plot(t, e, "o-", color=COLOURS.get(c), lw=1.2, ms=3, label=c)
+    ax.set_xlabel("temperature (C)")
+    ax.set_ylabel("corrected error (C)")
+    ax.set_title("error after the one-point correction at 50 C, 1.8 V (model)", fontsize=9)
+    ax.legend(fontsize=8)
+    save(fig, "ds_cal_error.png")
+
+
+# ---- PROJECT SOURCES: README, RTL, FIT
+
+def readme_parts():
+    text = read(os.path.join(ROOT, "README.md"))
+    intro = re.search(r"^# mamringtherm\n\n(.*?)\n\n", text, re.S | re.M)
+    diagram = re.search(r"^## Block diagram\n\n(```\n.*?\n```)", text, re.S | re.M)
+    if not intro or not diagram:
+        raise DataError("README.md: the opening paragraph or the block diagram is not where expected")
+    return intro.group(1), diagram.group(1)
+
+
+def pins():
+    path = os.path.join(ROOT, "rtl", "mrt_ctrl.sv")
+    found = {}
+    for d, width, name, note in re.findall(
+            r"^\s*(input|output)\s+logic\s*(\[\d+:\d+\])?\s*(\w+),?\s*//\s*(.*)$", read(path), re.M):
+        found[name] = (d, width, note.strip())
+    if missing := [p for p in HOST_PINS if p not in found]:
+        raise DataError(f"{path}: no port declaration with a comment for {', '.join(missing)}")
+    return [(f"{p}{found[p][1]}", found[p][0], found[p][2]) for p in HOST_PINS]
+
+
+def sequence_constants():
+    path = os.path.join(ROOT, "rtl", "mrt_ctrl.sv")
+    text = read(path)
+    out = {}
+    for name in ("W", "T_RDY", "T_SETTLE"):
+        m = re.search(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
+        if not m:
+            raise DataError(f"{path}: no localparam {name}")
+        out[name] = int(m.group(1))
+    return out
+
+
+def read_fit():
+    path = os.path.join(ROOT, "model", "fit.txt")
+    if not os.path.exists(path):
+        return None
+    text = read(path)
+    c = re.search(r"^C = (\d+)\s*$", text, re.M)
+    a = re.findall(r"^a(\d+) = (\S+)\s*$", text, re.M)
+    if not c or not a or [int(i) for i, _ in a] != list(range(len(a))):
+        raise DataError(f"{path}: expected 'C = N' and a0, a1, ... lines")
+    return int(c.group(1)), [number(x, f"{path}: a{i}") for i, x in a]
+
+
+def corner_titles(run, tc):
+    """{corner: 'ss, 1.62 V, 0 C, res high, cap high'} from each tc run's title line."""
+    out = {}
+    for c in tc:
+        first = read(os.path.join(run, "spec", "tc", c, "run.sp")).splitlines()[0]
+        m = re.match(r"\* run at (.*)$", first)
+        if not m:
+            raise DataError(f"{run}/spec/tc/{c}/run.sp: no '* run at' title")
+        out[c] = re.sub(r"(\d) c\b", r"\1 C", re.sub(r"(\d) v\b", r"\1 V", m.group(1)))
+    return out
+
+
+# ---- DOCUMENT
+
+class Run:
+    """What the datasheet reads: the run folder's rows and curves, and the project's own sources."""
+
+    def __init__(self, folder, label):
+        self.label = label
+        self.rows, self.missing = run_rows(folder)
+        self.by_name = {r.name: r for r in self.rows}
+        self.report = report_of(folder)
+        self.pending = reasons(self.rows, self.report)
+        self.date = run_date(folder)
+        self.corners = []
+        for row in self.rows:
+            for where, _, _ in row.points:
+                if corner_of(where) not in self.corners:
+                    self.corners.append(corner_of(where))
+
+        netlists = os.path.join(folder, "netlists")
+        names = sorted(os.listdir(netlists)) if os.path.isdir(netlists) else []
+        self.extracted = [n[:-6] for n in names if n.startswith("mrt_") and n.endswith(".spice")
+                          and not n.endswith(".schematic.spice")]
+        self.schematic = [n[:-16] for n in names if n.endswith(".schematic.spice")]
+
+        self.tc = tc_codes(folder, self.rows)
+        self.conv = conv_codes(folder, self.rows)
+        self.supply = supply_codes(folder, self.rows)
+        self.cal = cal_errors(folder, self.rows)
+        self.noise = noise_figures(folder)
+        self.titles = corner_titles(folder, self.tc)
+        self.fit = read_fit()
+        self.intro, self.diagram = readme_parts()
+        self.pins = pins()
+        self.sequence = sequence_constants()
+
+
+def section_pins(r):
+    vdds = [float(re.search(r"([\d.]+) V", t).group(1)) for t in r.titles.values()]
+    out = ["## Pins\n", "| pin | direction | function |", "|---|---|---|",
+           f"| VDD | supply | {min(vdds):g} to {max(vdds):g} V, the only supply |", "| VSS | supply | ground |"]
+    out += [f"| {name} | {d} | {note} |" for name, d, note in r.pins]
+    return out + [""]
+
+
+def wave(levels, widths):
+    """One text trace: levels[i] (0 or 1) over widths[i] characters, '|' at every change."""
+    out = ""
+    for i, (level, width) in enumerate(zip(levels, widths)):
+        edge = i > 0 and level != levels[i - 1]
+        out += ("|" if edge else "") + ("~" if level else "_") * (width - edge)
+    return out
+
+
+def timing_diagram():
+    states = ["IDLE", "", "POWER", "", "SETTLE", "COUNT (64)", "DECODE", "IDLE", ""]
+    widths = [4, 3, 6, 6, 8, 22, 8, 3, 6]
+    traces = {"wake":    [0, 1, 0, 0, 0, 0, 0, 0, 0],
+              "pd":      [1, 1, 0, 0, 0, 0, 0, 1, 1],
+              "rdy":     [0, 0, 0, 1, 1, 1, 1, 0, 0],
+              "ring_en": [0, 0, 0, 0, 0, 1, 1, 0, 0],
+              "strobe":  [0, 0, 0, 0, 0, 0, 1, 0, 0],
+              "done":    [0, 0, 0, 0, 0, 0, 0, 1, 0]}
+    label = ""
+    for i, (name, width) in enumerate(zip(states, widths)):
+        bar = "|" if i > 0 and name else ""
+        label += (bar + name).ljust(width)
+    lines = ["state    " + label.rstrip()]
+    lines += [f"{name:<9}" + wave(levels, widths) for name, levels in traces.items()]
+    return lines
+
+
+def section_conversion(r):
+    seq = r.sequence
+    out = ["## Conversion\n",
+           "A rising edge on wake starts one conversion. The control runs on clk and steps through the states "
+           "below, and the code lands with a one-period pulse on done. A request that comes while a conversion "
+           "runs is kept and served next.\n",
+           "| state | pd | ring_en | strobe | clk periods |", "|---|---|---|---|---|",
+           "| IDLE | 1 | 0 | 0 | at least 4 since the last conversion, then 2 to synchronise the request |",
+           f"| POWER | 0 | 0 | 0 | until rdy passes its 2-flop synchroniser; after {seq['T_RDY']}, err and back "
+           "to IDLE |",
+           f"| SETTLE | 0 | 0 | 0 | {seq['T_SETTLE']} |",
+           f"| COUNT | 0 | 1 | 0 | {seq['W']}, the window ({seq['W'] * 0.25:g} us at 4 MHz) |",
+           "| DECODE | 0 | 1 | 1 | 2, then code, valid and done |", "",
+           "```", *timing_diagram(), "```\n"]
+    wake = r.by_name.get("wake_time")
+    if wake and wake.points:
+        got = [v for _, v, _ in wake.points]
+        out.append(f"From the wake edge to the code the run measured {fmt(min(got))} to {fmt(max(got))} us "
+                   f"({conditions_text(wake, r.corners)}, row `wake_time`). One conversion at typical, from "
+                   "`make plot`:\n")
+    return out + ["![One conversion at typical](conv_tt.png)\n"]
+
+
+def section_characteristics(r):
+    out = ["## Electrical characteristics\n",
+           f"Every figure below is from the sign-off run in {r.label} of {r.date}"
+           + (f" (verdict {r.report['verdict']})" if r.report.get("verdict") else "") + ", at these corners:\n"]
+    out += [f"- {r.titles[c]}" for c in r.corners if c in r.titles]
+    out.append("")
+    text = ("Min and max are over every corner and condition at which a row ran. Typ is the tt value, at "
+            "27 C where the row runs at several temperatures and otherwise the tt point nearest the limit.")
+    if r.extracted:
+        text += (f" \"Extracted core\" is transistors, with {', '.join(r.extracted)} extracted from their "
+                 f"drawn layout (C only) and {', '.join(r.schematic)} as schematics. The run's values.csv "
+                 "calls this \"schematic\", because part of the macro is still a schematic.")
+    out += [text, "", characteristics(r.rows, r.corners, r.extracted, r.date), ""]
+    if r.missing:
+        out.append("The configuration also holds " + ", ".join(f"`{m}`" for m in r.missing)
+                   + ", which this run does not have.\n")
+    return out
+
+
+def section_curves(r):
+    supplies = ", ".join(r.titles[c].split(",")[0] + " " + r.titles[c].split(",")[1].strip()
+                         for c in r.corners if c in r.titles)
+    out = ["## Curves\n", "![Raw code against temperature](ds_code_temp.png)\n",
+           f"Raw code against temperature, from the tc and conv benches of the run of {r.date} (extracted "
+           f"core), each corner at its own supply ({supplies}). The lines are the ring's frequency times the "
+           "window, 2N f Tw with 2N = 30 and Tw = 16 us, every 10 C. The circles are the codes of whole "
+           "conversions at 0, 27 and 100 C. A conversion also counts the faster steps made while the ring's "
+           "rail comes down from VDDA, so it reads a little above the line.\n",
+           "![Raw code against supply](ds_code_supply.png)\n",
+           f"Raw code against VDD at 27 C, steps counted over one window on the ring's own taps, from the "
+           f"supply bench of the run of {r.date} (extracted core).\n"]
+    if r.cal:
+        out += ["![Corrected error](ds_cal_error.png)\n",
+                f"Error of the corrected temperature at 1.8 V, from the cal bench of the run of {r.date} "
+                "(model).\n"]
+    else:
+        why = r.by_name["cal_error"].reason if "cal_error" in r.by_name else "the run has no cal_error row"
+        out.append(f"The corrected error against temperature is not measured in this run ({why}).\n")
+    return out
+
+
+def section_correction(r):
+    out = ["## Correction\n",
+           "The raw code D is corrected with one trim point at 50 C and a fixed fit made at typical:\n",
+           "    k = C / D(50 C)", "    u = k D / C - 1", "    T = a0 + a1 u + a2 u^2 + ...\n"]
+    if r.fit is None:
+        return out + ["C and a_i come from model/fit.txt, which is not built yet.\n"]
+    c, coeffs = r.fit
+    out += [f"model/fit.txt gives C = {c} and:\n", "| i | a_i (C) |", "|---|---|"]
+    out += [f"| {i} | {a:.6g} |" for i, a in enumerate(coeffs)]
+    return out + [""]
+
+
+def section_resolution(r):
+    out = ["## Resolution and noise\n"]
+    if "tt" in r.tc:
+        s27 = slope_at(r.tc["tt"], 27)
+        slopes = [(c, (c2 - c1) / (t2 - t1)) for c in r.tc for (t1, c1), (t2, c2) in zip(r.tc[c], r.tc[c][1:])]
+        low_c, low = min(slopes, key=lambda x: x[1])
+        out.append(f"At tt and 27 C the code rises {s27:.1f} steps per C (tc bench), so one phase step is "
+                   f"{1 / s27:.2g} C, a quantisation noise of {1 / s27 / math.sqrt(12):.2g} C rms. The "
+                   f"smallest slope over 0-100 C at any corner is {low:.1f} steps per C ({low_c}), a step of "
+                   f"{1 / low:.2g} C.\n")
+    if not r.noise:
+        return out + ["The code's noise is not measured in this run, which has no noise bench "
+                      "(bench/noise.sp).\n"]
+    out += ["The code's noise is an estimate. The noise bench takes the .noise spectrum of the ring's feed "
+            "current (the unit copy of pb, with the reference's own noise) from 1 Hz to 1 GHz and weights it "
+            "by the window's filter |sin(pi f Tw)/(pi f Tw)|^2, because the count averages the frequency over "
+            "the window. It assumes the ring's frequency proportional to its feed current, and takes the "
+            "code and its slope from the ring run 5 C either side of the corner. The ring's own jitter is "
+            "not included.\n",
+            "| corner | feed noise (ppm rms) | below 1 kHz (% of variance) | code | steps per C | "
+            "code noise (steps rms) | (C rms) |",
+            "|---|---|---|---|---|---|---|"]
+    order = {c: i for i, c in enumerate(r.corners)}
+    for sub, g in sorted(r.noise.items(), key=lambda item: (order.get(corner_of(item[0].replace("_", " ")), 99), item[0])):
+        out.append(f"| {sub} | {g['feed_noise_ppm']:.3g} | {g['below_1khz_pct']:.2g} | {g['code_est']:.0f} | "
+                   f"{g['dcode_dc']:.3g} | {g['code_noise_rms_steps']:.2g} | {g['code_noise_rms_c']:.2g} |")
+    return out + [""]
+
+
+def section_layout(r):
+    out = ["## Layout\n", "![The drawn core](core_layout.png)\n"]
+    if r.schematic:
+        out.append(f"The ring, the restorers and the latches are drawn in Magic (layout/). "
+                   f"{', '.join(r.schematic)} are not drawn yet.\n")
+    return out
+
+
+def section_limitations(r):
+    out = ["## Limitations\n"]
+    for row in r.rows:
+        if not row.status.startswith(("missed", "not measured")):
+            continue
+        stretch = " (stretch)" if row.stretch else ""
+        if row.points:
+            got = [v for _, v, _ in row.points]
+            best = max(got) if row.limit.startswith("at least") else min(got)
+            scale, unit = scaled(row)
+            why = f"; {r.pending[row.name]}" if row.name in r.pending else ""
+            out.append(f"- `{row.name}` is {row.status.replace(' on the schematic', '')}{stretch}, at best "
+                       f"{fmt(best * scale)} {unit}".rstrip() + f" against {limit_text(row.limit, row.unit)}{why}.")
+        else:
+            out.append(f"- `{row.name}` is not measured{stretch}: {row.reason or 'the run gives no reason'}.")
+    out += [f"- `{m}` is not in this run." for m in r.missing]
+    if r.noise:
+        out.append("- The code's noise is an estimate from the feed current alone, without the ring's own jitter "
+                   "and without 1/f noise below 1 Hz.")
+    else:
+        out.append("- The code's noise is not in this run.")
+    return out + [""]
+
+
+def write(r):
+    STAMP.update({"Software": "doc/datasheet.py",
+                  "Description": f"generated by doc/datasheet.py from the run in {r.label} of {r.date}"})
+    plot_code_temp(r.tc, r.conv, r.corners)
+    plot_code_supply(r.supply, r.corners)
+    stale = os.path.join(DOC, "ds_cal_error.png")
+    if r.cal:
+        plot_cal(r.cal, r.corners)
+    elif os.path.exists(stale):
+        os.remove(stale)
+
+    lines = [f"<!-- generated by doc/datasheet.py from the run in {r.label} of {r.date}; "
+             "edit the generator, not this file -->",
+             "# mamringtherm datasheet\n", r.intro + "\n", r.diagram + "\n"]
+    for section in (section_pins, section_conversion, section_characteristics, section_curves,
+                    section_correction, section_resolution, section_layout, section_limitations):
+        lines += section(r)
+    with open(os.path.join(DOC, "datasheet.md"), "w") as fh:
+        fh.write("\n".join(lines))
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise DataError("usage: datasheet.py BUILD_SIGNOFF_DIR   (e.g. build/signoff/mamringtherm)")
+    folder = argv[1]
+    if not os.path.isdir(folder):
+        raise DataError(f"{folder} is not a folder")
+    write(Run(folder, folder.rstrip("/")))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except DataError as e:
+        print(f"datasheet.py: {e}", file=sys.stderr)
+        sys.exit(1)

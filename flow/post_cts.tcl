@@ -1,0 +1,8 @@
+# The port budgets count from the built tree, so the SDC is read again once it exists.
+set ::clock_tree_built 1
+read_sdc $::env(MRT_SDC)
+estimate_parasitics -placement
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose

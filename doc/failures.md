@@ -132,3 +132,24 @@ the model's correction (doc/mrt_bias.md).
 **ring_tc nearly missed at ss devices with low-resistance poly, 1.62 V.** 0.253 %/C on the 90-100 C step
 (make crossings), where the reference's current is highest and the ring's 4/10 feed nears saturation. Met,
 with 1% margin; a wider p unit is the fix when the reference is next resized.
+
+**The control's crossings were unconstrained for the flow.** OpenSTA on a Yosys netlist with only clk
+declared found the wake capture flop and the ta and tb counters unclocked (21 pins) and the sampled counters
+and the request synchroniser unconstrained. Fix: ta, tb and wake are clocks of their own in flow/mrt_ctrl.sdc,
+and every crossing is bounded (20 ns, no hold check) with its reason; check_setup then lists nothing.
+
+**The model bench's conversion read code 0.** The deck that the bench assembles from bench/conv.sp included
+bench/mrt_ctrl_io.spice by path, so its $ROOT (set by signoff in its own decks only) reached d_cosim as text:
+Icarus loaded nothing and the code lines stayed 0. The failed measures stopped the bench. Fix: the bench
+writes the included file in place with the project's root filled in.
+
+**Block runs at 2 ns steps with the conversion's tolerances scattered the frequency by 0.9%.** With
+xtrtol = 7, reltol = 3e-3 and 2 ns steps, the ring's frequency at tt, 0 C came out 0.87% above the value at
+1 ns and 0.5 ns (which agree within 0.1%), against ~0.1% at 50 and 100 C. The block runs keep 1 ns steps and
+the default tolerances (model bench, tt).
+
+**The control leaks ~3.7 uA at ff, 100 C.** The flow's power report at the fast corner (ff_100C_1v95) gives
+7.3 uW for the 498 placed cells, ~35 nW for each of the 85 flip-flops. The analog half's power-down current
+is 4.7 nA at ff, 1.98 V, 100 C, so the macro as a whole is not sub-microamp in power-down at that corner,
+though it is at tt. Not fixed: the code and valid registers must hold while idle. Open in the review table
+(R25).

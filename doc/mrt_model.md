@@ -1,0 +1,55 @@
+# Real-number model and the one-point correction
+
+The model (model/mrt_model.sv) is the whole macro as the host sees it: the product's control, rtl/mrt_ctrl.sv,
+unchanged, around a real-number analog half (model/mrt_analog_model.sv). Its code therefore comes out of the
+same counters, decoder and seam rule as the macro's. It runs in Icarus.
+
+## Equations
+The analog half takes three figures from a table at the operating point (temperature T, supply VDD), by
+bilinear interpolation, when pd falls:
+
+| figure | meaning |
+|---|---|
+| f(T, VDD) | ring frequency; one period is 2N = 30 phase steps |
+| dt(T, VDD) | start offset: the ring's rail starts at VDDA and settles to V_ring, so the first periods are short |
+| t_ready(T, VDD) | pd falling to rdy rising, through the header, reference and ready detector |
+
+- rdy rises t_ready after pd falls and is held at 0 while pd = 1 (isolation cells).
+- From ring_en's rise at t_en, step j falls at t_en + (j - 2N f dt) / (2N f), never before t_en, and flips
+  normalised tap (j - 1) mod 15. ta and tb are tap 14 and its inverse.
+- The latches take the taps at strobe's rise, which comes Tw = 64 clk periods (16 us) after ring_en. The raw
+  code is then floor(2N f (Tw + dt)), saturated by the control.
+- The wake time is the request's synchronisation (three clk edges), t_ready rounded up to whole clk periods,
+  and 72 periods (the rdy synchroniser, SETTLE, the window and DECODE).
+
+Each step is placed at its own absolute time, so the 1 ps time precision does not add up over ~2300 steps.
+
+## Parameters from block runs
+bench/blocks.sp runs the analog half on transistors at the corner: header, reference, ready detector and the
+core (drawn leaves, extracted) with the isolation cells and the kit buffers that carry pd and ring_en. The
+control is not simulated. At each point a first run with the ring held finds t_ready, and a second starts
+the ring where the control would (6 clk periods after the clk edge that follows rdy) and runs 2.5 us of it.
+model/bench.py fits the rising edges of ta after the first 1 us: f is the slope and dt the intercept,
+since the k-th rise is step 2N k.
+
+- Largest step 1 ns, default tolerances. At 0.5 ns the frequency moves by 0.02-0.11% (tt, 0/50/100 C).
+- The model bench runs 0 and 100 C at 1.62, 1.8 and 1.98 V; the cal bench runs 0-100 C in 25 C steps at
+  1.8 V. Between 25 C nodes, linear interpolation departs from the curve by ~0.03% (0.1 C).
+
+At tt (model bench, 2026-12-24), f runs from 4.71 MHz at 0 C to 6.81 MHz at 100 C (1.8 V) and falls by ~1%
+from 1.62 to 1.98 V. dt is +81 to +150 ns, 12 to 21 steps, longer at high supply, where the rail has further
+to fall. t_ready is 0.40-0.70 us.
+
+## One-point ratio correction
+Each instance stores its code at 50 C, D(50), as the factor k = C / D(50). A code D then reads
+
+    u = k D / C - 1 = D / D(50) - 1
+    T = a0 + a1 u + a2 u^2
+
+with C = 8192 and the coefficients in model/fit.txt. The fit is made at tt, 1.8 V, from the model's codes over
+0-100 C in 5 C steps, by the cal bench (`make fit`); signoff's rebuilt check compares it on every run with
+the fit of that run. A second order leaves 0.09 C at tt (first order 0.17 C), so a third is not used.
+
+The correction removes the instance's gain but not a change of the coefficient's shape. What remains is
+the difference between the corner's normalised curve and typical's: ss reads high at 0 C, ff low at 0 C
+and high at 100 C, since the reference's coefficient grows with its current (doc/mrt_bias.md).
