@@ -3,7 +3,7 @@ source /opt/signoff/sdc.tcl
 # CLOCKS
 create_clock -name clk -period 250 [get_ports clk]
 
-# The coarse counters run on the restored ring taps, whose periods of 150 to 300 ns are bounded here by 100 ns.
+# The coarse counters run on the restored ring taps, whose periods of ~110 to 250 ns are bounded here by 100 ns.
 create_clock -name ta -period 100 [get_ports ta]
 create_clock -name tb -period 100 [get_ports tb]
 

@@ -52,8 +52,35 @@ code[13:0]}. pd leaves inverted and bench/mrt_ctrl_io.spice inverts it back, bec
 output at 0 before the reset is evaluated and the analog half must see pd = 1 from the operating point on.
 
 ## Tests
-tests/ctrl runs a self-checking Icarus test around a behavioural ring, latches and ready (make test-ctrl).
-Its expected code is the stand-in ring's own step count. Cases: seam sweeps with skewed paths, the design
-range and saturation, one bubble on every tap, 1 ns wake pulses, a request during DECODE, two timeouts in a
-row, a ready just before and after the timeout, a reset in the count, and a 10 ns reset released just
-before a clk edge with a wake right after.
+- tests/ctrl runs a short self-checking Icarus test around a behavioural ring, latches and ready (make
+  test-ctrl). Its expected code is the stand-in ring's own step count.
+- The logic bench (bench/logic_tb.sv, signoff bench `logic`) runs the control inside the real-number model
+  (doc/mrt_model.md), with a fixed seed: the ring's frequency swept in steps finer than one phase step over
+  many seams at low, middle and high codes and at random frequencies, saturation, 1 ns wake pulses at random
+  phase, rdy around the timeout's last edges, a reset in every state, requests during DECODE and back to
+  back, and the gated clock held while idle. The expected code is the model's own step count. About 1160
+  conversions and 4658 checks, ~20 s.
+- The reset test (bench/reset_tb.sv, signoff bench `logic_reset`) starts every output unknown and drives
+  rst_n from 1 or x to 0 with clk running, stopped low and stopped high. It checks the outputs after the
+  reset edge and after the first clk edge in reset, on the RTL and on the Yosys netlist with the kit's hd
+  cells and their Verilog models. The netlist maps the clock gate's latch to sky130_fd_sc_hd__dlxtn_1.
+
+## Flow
+flow/run.sh takes the control through the kit's stock OpenROAD flow (sky130hd) and times the routed design
+at the slow (ss, -40 C, 1.60 V, the kit's coldest slow view) and the fast (ff, 100 C, 1.95 V) corner, one at
+a time, with a 5% derate. The clock gate is the kit's sky130_fd_sc_hd__dlclkp_1 there (flow/mrt_clkgate_hd.sv),
+and the ports are left unbuffered, since the outputs drive the isolation cells.
+
+| clock | period | source |
+|---|---|---|
+| clk | 250 ns | host |
+| ta, tb | 100 ns (bound; the ring's period is ~110-250 ns) | restored ring tap 14 and its inverse |
+| wake | its own clock | the wake capture flop |
+
+Every crossing between them is bounded at 20 ns with no hold check:
+
+- ta and tb counters into the sampled registers: the decoder reads the counter whose edges lie at least 8
+  phase steps (~40 ns) on either side of the strobe edge on which both are sampled.
+- cnt_run into the counters: it rises with ring_en, and the first tick comes 15 steps later.
+- wake capture into the request synchroniser, and ack back into the capture flop's clear.
+- rdy and rst_n into their synchronisers.
