@@ -153,3 +153,9 @@ the default tolerances (model bench, tt).
 is 4.7 nA at ff, 1.98 V, 100 C, so the macro as a whole is not sub-microamp in power-down at that corner,
 though it is at tt. Not fixed: the code and valid registers must hold while idle. Open in the review table
 (R25).
+
+**Residual of the one-point correction above 2 C (attempt 3).** K = 4 with nfet units 2/20 and the resistor
+lengthened to 4 x 20.5 um, for deeper inversion at the same current. With its own typical fit the cal bench
+(model from block runs on the drawn core) left 15.0 C at ss with res low, 6.7 C at tt with res low and
+5.0 C at sf with res low. Cause: the current at low R rose 34% above typical and the ring's feed left
+saturation when hot. Not adopted; cal_error_stretch stays missed (2.08 C at ff, res low) with three attempts.

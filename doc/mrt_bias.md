@@ -61,6 +61,7 @@ not reach it, and the design above stays:
 |---|---|---|---|---|
 | 1 | K = 3, nfet 2.5/20, pfet_01v8_lvt 12/12, R 4 x l=15.5 | 3.3 / 4.8 / 6.6 us | 1.1-1.2 C at res low, 2.1-2.5 C at res high, 2.72 C at fs with res low | start-up too slow for the window, which opens ~2 us after VDDA rises |
 | 2 | K = 3, nfet 1.5/15, pfet_01v8_lvt 8/4, R 4 x l=17.9 | 1.0 / 1.1 / 1.7 us | 2.07 C at tt with res low and high, 2.45 C at fs with res low, 3.49 C at ff with res high | start-up fixed, residual worse at ff with res high |
+| 3 | K = 4, nfet 2/20 (M1, M2, SN), pfet_01v8_lvt 4/10, R 4 x l=20.5 | not run | with its own typical fit, on the model (cal bench, drawn core): 15.0 C at ss with res low, 6.7 C at tt with res low, 5.0 C at sf with res low; 1.3-2.0 C at ss, ff and the high-R corners | worse: the current at low R is 34% above typical and the ring's feed leaves saturation when hot |
 
 - Deeper inversion alone (W/L 0.05-0.2 at K = 4) moved the coefficient's dependence on the current only
   slowly, and below W/L 0.1 nb rose to 1.1-1.5 V when hot, taking M4 out of saturation.
@@ -72,6 +73,8 @@ not reach it, and the design above stays:
   so the ring cancels part of the reference's dependence on the current level. On the drawn ring the
   residual at high R fell from 2.1-2.6 C to 1.7-2.0 C.
 
-A third attempt would take a wider p unit (W/L ~3) with the short-L nfet of attempt 2, checked first at ff
-with res high and ss with res low. The correction itself, on the model, is judged at the resistor corners
-in the next part of the work (cal_error_stretch).
+Attempts 1 and 2 were judged by the tc bench's one-point residual, attempt 3 by the cal bench on the
+real-number model (doc/mrt_model.md). With the design above the cal bench leaves 0.25-2.08 C at the five
+corners (cal_error_stretch missed only at ff, whose passives are low: 2.08 C) and 0.43-2.83 C at the ten crossings
+of devices against passives (signoff/mrt_cal_crossings.toml, worst ss with res low). A wider p unit
+(W/L ~3) with the short-L nfet of attempt 2 is the remaining direction; it needs the ring's feed redrawn.
