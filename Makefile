@@ -96,9 +96,23 @@ test-steps:
 test-ctrl:
 	sh tests/ctrl/run.sh
 
+# The macro's configuration takes most of the time and runs on every core. The smaller ones run beside it,
+# one after another on two cores, to fill the cores that its longest benches leave idle near its end.
+# Each log is printed whole once both are done, and any verdict other than exit 0 fails the target.
+SMALL   := $(filter-out $(CONFIG) %.limits.toml,$(CONFIGS))
+LOGS    := build/signoff-logs
+
 signoff: $(VVP) layout
-	@set -e; for c in $(filter-out %.limits.toml,$(CONFIGS)); do \
-	  echo "== signoff run $$c"; signoff run $$c; done
+	@rm -rf $(LOGS) && mkdir -p $(LOGS)
+	@( signoff run $(CONFIG) > $(LOGS)/main.log 2>&1; echo $$? > $(LOGS)/main.rc ) & \
+	( for c in $(SMALL); do n=$$(basename $$c .toml); \
+	    signoff run $$c -j 2 > $(LOGS)/$$n.log 2>&1; echo $$? > $(LOGS)/$$n.rc; done ) & \
+	wait; status=0; \
+	for c in $(CONFIG) $(SMALL); do n=$$(basename $$c .toml); [ $$c = $(CONFIG) ] && n=main; \
+	  echo "== signoff run $$c"; cat $(LOGS)/$$n.log; \
+	  rc=$$(cat $(LOGS)/$$n.rc 2>/dev/null || echo missing); \
+	  [ "$$rc" = 0 ] || { echo "== signoff run $$c ended with $$rc"; status=1; }; done; \
+	exit $$status
 
 # the plot needs matplotlib, in a virtual environment of its own under build/
 build/venv/bin/python:

@@ -54,7 +54,7 @@ The design review's run (R24, schematic) left up to 3.52 C after the correction.
 | sf | 2.55 C | 0.47 C | 1.85 C |
 | fs | 1.85 C | 0.84 C | 1.82 C |
 
-The aim is 2 C at every corner. Two resizing attempts, both on the schematic core in a scratch copy, did
+The aim is 2 C at every corner. Three resizing attempts, each in a scratch copy, did
 not reach it, and the design above stays:
 
 | attempt | sizes | start-up, t_start_us (tt / ss / ff) | residual, worst corners | outcome |
