@@ -18,7 +18,7 @@ CTRL_RTL := rtl/mrt_clkgate.sv rtl/mrt_sync2.sv rtl/mrt_coarse.sv rtl/mrt_tapdec
 VVP     := build/mrt_ctrl.vvp
 C       ?= tt
 
-.PHONY: all conv test test-steps test-ctrl signoff bench plot clean layout crossings layout-plot fit datasheet
+.PHONY: all conv test test-steps test-ctrl signoff bench plot clean layout crossings layout-plot fit fresh-fit datasheet
 
 LEAVES  := mrt_ring mrt_restore mrt_latch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -71,14 +71,17 @@ crossings: $(VVP) layout
 	cat $(XOUT)/table.md
 
 # the correction's fit: the cal bench at tt fits the model's codes there and writes the fit in its folder
-# (model/bench.py); signoff's rebuilt check compares that fresh fit with the committed one on every run
+# (model/bench.py). make fit commits it; signoff's rebuilt check compares a fresh one, made just before the
+# macro's run, with the committed one.
 FIT_RUN := build/fit
 FIT_OUT := $(FIT_RUN)/spec/cal/tt_vdd_1.8/fit.txt
 
-fit: $(VVP) layout
-	rm -rf $(FIT_RUN)
-	-signoff sim $(CONFIG) cal --corner tt --samples 0 --out $(FIT_RUN)
-	@test -s $(FIT_OUT) || { echo "fit: $(FIT_OUT) was not written"; exit 1; }
+fresh-fit: $(VVP) layout
+	@rm -rf $(FIT_RUN)
+	@signoff sim $(CONFIG) cal --corner tt --samples 0 --out $(FIT_RUN) > $(FIT_RUN).log 2>&1 || true
+	@test -s $(FIT_OUT) || { cat $(FIT_RUN).log; echo "fit: $(FIT_OUT) was not written"; exit 1; }
+
+fit: fresh-fit
 	cp $(FIT_OUT) model/fit.txt
 
 # the datasheet from a whole signoff run (its spec/table.md, values.csv and run folders)
@@ -96,15 +99,17 @@ test-steps:
 test-ctrl:
 	sh tests/ctrl/run.sh
 
-# The macro's configuration takes most of the time and runs on every core. The smaller ones run beside it,
-# one after another on two cores, to fill the cores that its longest benches leave idle near its end.
+# The macro's configuration takes most of the time and runs on every core, after a fresh fit for its
+# rebuilt check. The smaller ones run beside it, one after another on two cores, to fill the cores that
+# the fit and its longest benches leave idle.
 # Each log is printed whole once both are done, and any verdict other than exit 0 fails the target.
 SMALL   := $(filter-out $(CONFIG) %.limits.toml,$(CONFIGS))
 LOGS    := build/signoff-logs
 
 signoff: $(VVP) layout
 	@rm -rf $(LOGS) && mkdir -p $(LOGS)
-	@( signoff run $(CONFIG) > $(LOGS)/main.log 2>&1; echo $$? > $(LOGS)/main.rc ) & \
+	@( $(MAKE) -s fresh-fit > $(LOGS)/main.log 2>&1 && signoff run $(CONFIG) >> $(LOGS)/main.log 2>&1; \
+	   echo $$? > $(LOGS)/main.rc ) & \
 	( for c in $(SMALL); do n=$$(basename $$c .toml); \
 	    signoff run $$c -j 2 > $(LOGS)/$$n.log 2>&1; echo $$? > $(LOGS)/$$n.rc; done ) & \
 	wait; status=0; \
