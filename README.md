@@ -81,12 +81,16 @@ comes, the ring runs 64 clock periods, the strobe latches the taps and done mark
     make layout   the drawn ring, restorers and latches (build/layout/, never committed)
     make layout-plot   doc/core_layout.png from the built GDS (KLayout's Python module)
     make crossings     each block's bench at the crossings of the ranges, once, outside CI
+    make fit      model/fit.txt, the one-point correction's typical fit, from the cal bench at tt
+    make datasheet [RUN=build/signoff/mamringtherm]   doc/datasheet.md and its curves from a signoff run
+    sh flow/run.sh     the control through the kit's stock OpenROAD flow alone (build/flow)
 
 `signoff` is the project's sign-off tool and the project needs it (with ngspice 45 and its Icarus bridge,
-Icarus Verilog, Magic, Python 3 and the SKY130 kit under $PDK_ROOT). Its last line is the verdict: only
+Icarus Verilog, Magic, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Python 3 and the SKY130
+kit under $PDK_ROOT). Its last line is the verdict: only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is on the pending list, signoff/pending.
 
-## Ports (mrt_top)
+## Ports (host side)
 | port | dir | meaning |
 |---|---|---|
 | VDD, VSS | supply | 1.62-1.98 V, the only supply |
@@ -103,12 +107,19 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is on the pend
   mrt_restore, mrt_latch; levels above: mrt_core, mrt_analog).
 - layout/: one Magic script a drawn leaf (mrt_ring, mrt_restore, mrt_latch) and plot.py for the picture.
 - rtl/: the conversion control; bench/mrt_ctrl_io.spice: its co-simulation harness for ngspice.
-- bench/: plain ngspice decks (conv, ramp, pd, tc, supply, bias, phase, rewake, and the leaves' own ring,
-  restore, latch, core); steps.py (the step count on the ring's own waveform), slopes.py (tc and supply
-  slopes) and phase.py (the phase sweep), with their tests in tests/.
+- model/: the real-number model (mrt_model.sv around the control, mrt_analog_model.sv), the model and cal
+  benches (bench.py, with bench/blocks.sp for the block runs) and the correction's fit (fit.txt, made by
+  `make fit`). doc/mrt_model.md has its equations.
+- flow/: the control's OpenROAD flow script, its configuration and constraints.
+- bench/: plain ngspice decks (conv, ramp, pd, tc, supply, bias, phase, rewake, noise, blocks, and the
+  leaves' own ring, restore, latch, core); steps.py (the step count on the ring's own waveform), slopes.py
+  (tc and supply slopes), phase.py (the phase sweep) and noise.py (the code's noise), with their tests in
+  tests/; the logic bench (logic_tb.sv, logic.sh) and the reset test (reset_tb.sv, reset.sh).
 - crossings/: the crossing corners (outside CI) and table.py, which makes the crossings table.
 - signoff/: the macro's configuration (mamringtherm.toml), an unchanged copy of the locked limits, the
-  drawn leaves' and the crossing reference's configurations, and the pending list.
+  drawn leaves' configurations, the reference's and the correction's configurations at the crossings of
+  devices against passives, and the pending list.
 - tests/: the measurement scripts' tests, the control's Icarus test (tests/ctrl) and the planted faults
   (tests/faults).
-- doc/: a note for each block, the layout, the crossings, the failures met and the review table.
+- doc/: a note for each block and the model, the layout, the crossings, the failures met, the review table,
+  and the datasheet (datasheet.md, made by datasheet.py from a signoff run, with its curves ds_*.png).

@@ -53,3 +53,23 @@ the fit of that run. A second order leaves 0.09 C at tt (first order 0.17 C), so
 The correction removes the instance's gain but not a change of the coefficient's shape. What remains is
 the difference between the corner's normalised curve and typical's: ss reads high at 0 C, ff low at 0 C
 and high at 100 C, since the reference's coefficient grows with its current (doc/mrt_bias.md).
+
+## Results
+Model against the whole macro on transistors (model bench: the model's parameters from block runs at the
+corner, conv on transistors with the drawn core extracted, at the corner's supply):
+
+| corner | 0 C: model / transistors | 100 C: model / transistors | agree_pct |
+|---|---|---|---|
+| tt, 1.8 V | 2278 / 2285 | 3290 / 3279 | 0.34 |
+| ss, 1.62 V | 1967 / 1969 | 2797 / 2791 | 0.22 |
+| ff, 1.98 V | 2774 / 2765 | 4083 / 4070 | 0.33 |
+| sf, 1.8 V | 2179 / 2175 | 3149 / 3145 | 0.18 |
+| fs, 1.8 V | 2382 / 2371 | 3430 / 3421 | 0.46 |
+
+The model's wake time is 19.14-19.64 us, against 19.39-19.89 us from the transistors (conv), which also
+count the wake pin's buffer and the d_cosim bridge.
+
+The correction leaves 0.09 C at tt, 1.82 C at ss, 2.08 C at ff, 0.25 C at sf and 0.84 C at fs (cal bench,
+1.8 V), and 0.43-2.83 C at the ten crossings of devices against passives (signoff/mrt_cal_crossings.toml,
+worst ss with res low). Every figure here is from `signoff sim` runs of 2026-12-24 of the committed design,
+and the same runs in CI give the same numbers.
