@@ -8,10 +8,6 @@ import re
 import sys
 import tomllib
 
-import matplotlib
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DOC = os.path.join(ROOT, "doc")
 N2 = 30             # phase steps per ring period (2N, N = 15)
@@ -47,6 +43,7 @@ SHORT = {
     "rewake_repeat": "kept request, code difference",
     "rewake_function": "kept request, code error",
     "code_noise": "code noise, estimate",
+    "logic_leakage": "idle leakage of the control, flow's fast corner",
 }
 SOURCE_OF_BENCH = {"model": "model", "cal": "model", "logic": "RTL (Icarus)",
                    "logic_reset": "RTL and netlist (Icarus)", "flow": "OpenROAD flow"}
@@ -386,6 +383,10 @@ def slope_at(codes, t):
 
 
 def figure():
+    # matplotlib lives in the plot venv; the run folder is read and checked without it
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(6, 4))
     ax.grid(True, lw=0.4, alpha=0.5)
     return fig, ax
@@ -397,7 +398,7 @@ STAMP = {}
 def save(fig, name):
     fig.tight_layout()
     fig.savefig(os.path.join(DOC, name), dpi=100, metadata=STAMP)
-    plt.close(fig)
+    fig.clf()
 
 
 def plot_code_temp(tc, conv, corners):
@@ -610,6 +611,17 @@ def section_characteristics(r):
     if r.missing:
         out.append("The configuration also holds " + ", ".join(f"`{m}`" for m in r.missing)
                    + ", which this run does not have.\n")
+    analog, logic = r.by_name.get("powerdown_current"), r.by_name.get("logic_leakage")
+    if analog and logic and analog.points and logic.points:
+        pd_ff = [v for where, v, _ in analog.points if corner_of(where) == "ff"]
+        if not pd_ff or len(logic.points) != 1:
+            raise DataError("powerdown_current at ff or the one logic_leakage value is missing")
+        total = pd_ff[0] + logic.points[0][1]
+        out.append(f"Power-down current of the macro as a whole: the analog half draws {fmt(pd_ff[0])} nA at ff, "
+                   f"1.98 V, 100 C (`powerdown_current`) and the control leaks {fmt(logic.points[0][1])} nA at the "
+                   f"flow's fast corner, ff, 100 C, 1.95 V (`logic_leakage`, the flow's power report), "
+                   f"{fmt(total / 1000)} uA in all. The control's hd cells set it, so the macro is not "
+                   "sub-microamp in power-down at that corner.\n")
     return out
 
 
@@ -692,11 +704,11 @@ def section_limitations(r):
         stretch = " (stretch)" if row.stretch else ""
         if row.points:
             got = [v for _, v, _ in row.points]
-            best = max(got) if row.limit.startswith("at least") else min(got)
+            worst = min(got) if row.limit.startswith("at least") else max(got)
             scale, unit = scaled(row)
             why = f"; {r.pending[row.name]}" if row.name in r.pending else ""
-            out.append(f"- `{row.name}` is {row.status.replace(' on the schematic', '')}{stretch}, at best "
-                       f"{fmt(best * scale)} {unit}".rstrip() + f" against {limit_text(row.limit, row.unit)}{why}.")
+            out.append(f"- `{row.name}` is {row.status.replace(' on the schematic', '')}{stretch}: "
+                       f"{fmt(worst * scale)} {unit}".rstrip() + f" at worst against {limit_text(row.limit, row.unit)}{why}.")
         else:
             out.append(f"- `{row.name}` is not measured{stretch}: {row.reason or 'the run gives no reason'}.")
     out += [f"- `{m}` is not in this run." for m in r.missing]

@@ -89,7 +89,7 @@ crossings), both of 2026-12-24, unless another run is named.
      - CI run time over budget.
      - B
      - Block benches for slopes; faults aimed at block benches; conv at relaxed tolerances.
-     - CI's own run time: open: 42 min on 8 cores (302 core-minutes) against the 30-minute aim. Per run: conv 100-176 s (56 runs), supply 12-14 min, tc 7-10 min, phase 4-5 min, ramp 3 min.
+     - CI's own run time: open: 49 min on 8 cores (make test 2923 s, 2026-12-24) against the 30-minute aim, after the model, correction, logic, flow and noise benches came in (42 min before them). Per run: conv ~2 min (57 runs, 112 core-minutes), supply 10-12 min, tc 7-8 min, phase 3.6 min (10 runs), model 6-7 min, cal 3.5 min, ramp 2.5 min, noise ~1 min, flow 2.3 min, logic 20 s, reset 2 s; the fresh fit 3 min before the macro's run; the smaller configurations run beside it. The binding rows alone need ~310 core-minutes, so the aim needs shorter conversion decks.
    * - C1
      - A stale ready flag lets a kept request start before the bias is up.
      - O

@@ -40,31 +40,50 @@ through d_cosim (Icarus), its outputs driving kit cells on VDD (bench/mrt_ctrl_i
 | active_current at 1.8 V, 27 C, tt | <= 40 uA | 9.46 uA | met |
 | powerdown_current, analog half with header | <= 200 nA | 4.73 nA (ff, 1.98 V, 100 C) | met |
 | wake_time, from the wake pin to the first code | <= 25 us | 19.89 us (ss, 100 C) | met |
-| wake_time_ramp, after a supply ramp from 0 V | <= 25 us | 19.64 us (ss, fs) | met |
+| wake_time_ramp, after a supply ramp from 0 V | <= 25 us | 19.64 us (ss) | met |
 | ring_tc, smallest local TC over 0-100 C | >= 0.25 %/C | 0.297 %/C (ss, 1.62 V) | met |
 | resolution, steps per window at 0 C, 1.62 and 1.98 V | >= 1600 | 1927 (ss, 1.98 V) | met |
 | supply_sensitivity at 27 C, from counted windows | <= 0.4 C/mV | 0.015 C/mV (sf) | met |
-| cal_error after the one-point correction | <= 5 C | - | not measured: the model is not built (pending) |
-| model_agreement | <= 1 % | - | not measured: the model is not built (pending) |
+| cal_error after the one-point correction at 50 C, 1.8 V (model) | <= 5 C | 2.08 C (ff) | met |
+| model_agreement, model against transistors at 0 and 100 C | <= 1 % | 0.46 % (fs) | met |
 | bias_startup | >= 1 | 1 at every corner | met |
-| logic_bench, logic_reset, flow slack and violations | 0 / >= 0 | - | not measured: not built (pending) |
+| logic_bench, failed checks around the model (4658 checks) | 0 | 0 | met |
+| logic_reset, unknown outputs after reset, RTL and netlist | 0 | 0 | met |
+| flow_setup_slack / flow_hold_slack, slow and fast corners, 5% derate | >= 0 ns | 17.9 ns / 0.193 ns | met |
+| flow_violations, routing and antenna | 0 | 0 | met |
+| cal_error_stretch (stretch) | <= 2 C | 2.08 C (ff, res low) | missed (stretch) |
 | mismatch_spread (stretch), 30 samples at 27 C | <= 2 % | 2.43 % | missed (stretch) |
-| function_ss_hot (own row): the same at ss, 100 C, 1.98 V, where the taps swing farthest below VDDA | <= 2 steps | 0 (signoff sim, after the CI run) | met |
+| function_ss_hot (own row): ss, 100 C, 1.98 V, where the taps swing farthest below VDDA | <= 2 steps | 0 | met |
 | ready_stuck (own row): rdy with the start-up branch cut | <= 0.3 V | 14 uV (ff) | met |
 | ready_margin (own row): ready trip over the reference's current | <= 0.6 | 0.21 (sf); 0.47 at the crossings | met |
 | phase_sweep, phase_order (own rows): every phase code, in order, strobe swept at 0 C | 0 / 0 | 0 / 0 at every corner and supply end | met |
 | rewake_repeat / rewake_function (own rows): kept request | <= 0.25 % / <= 2 steps | 0 % / 0 steps (tt) | met |
+| logic_reset_values (own row): outputs at their reset values | 0 | 0 | met |
+| cal_error_crossings (own row): the correction at ten device/passive crossings | <= 5 C | 2.83 C (ss, res low) | met |
+| code_noise (own row, printed): code noise, estimate from .noise | - | 0.093-0.098 C rms | printed |
+| logic_leakage (own row, printed): the control's idle leakage, flow's fast corner | - | 3739 nA | printed |
 
-Figures from `.ci/run` (`make test`) on a clean clone with an empty HOME, 2026-12-24: every bench at the five
-corners tt, ss (1.62 V, 0 C), ff (1.98 V, 100 C), sf and fs, and 30 mismatch samples; verdict SIGNOFF OPEN
-(every failing item is on the pending list), 42 minutes on 8 cores. Every figure is from transistors with
-the ring, the restorers and the latches extracted from their drawn layout (C only), the reference, ready
-detector and header as schematics with junction areas, and the kit cells extracted from the kit's layout.
-signoff prints "met on the schematic" for these rows because part of the macro is still schematic. Each
-drawn leaf also passes its own configuration (signoff/mrt_ring.toml, mrt_restore.toml, mrt_latch.toml:
-drc, lvs, pex and one row), and the reference and ready detector hold their rows at eight crossings of
-passives against transistors (signoff/mrt_bias_crossings.toml). The crossings outside CI are in
-doc/crossings.md, the review table in doc/design_review.rst, the failures met in doc/failures.md.
+Power-down current of the macro as a whole: the analog half draws 4.73 nA at ff, 1.98 V, 100 C and the
+control leaks 3739 nA at the flow's fast corner (ff, 100 C, 1.95 V; the kit's hd cells, ~35 nW a
+flip-flop), 3.74 uA in all. The macro is therefore not sub-microamp in power-down at that corner, though the
+analog half is; the control's leakage is reported and not bound (review table, R25). The locked goal on
+that figure cannot be read by signoff, which sees only row figures, so it stands in signoff/pending as a
+'tool:' item and the own row logic_leakage prints it.
+
+Figures from `.ci/run` (`make test`) on a clean clone with an empty HOME, 2026-12-24, `make test` 2923 s (49 min on 8 cores): every bench at
+the five corners tt, ss (1.62 V, 0 C, res and cap high), ff (1.98 V, 100 C, res and cap low), sf and fs, and
+30 mismatch samples. Verdicts: mamringtherm SIGNOFF OPEN (its one open item is the 'tool:' goal above; every
+row met, rebuilt and lock pass, both planted faults caught), and SIGNOFF PASS for the other five
+configurations. Transistor figures are from the ring, the restorers and the latches extracted from their
+drawn layout (C only), the reference, ready detector and header as schematics with junction areas, and the
+kit cells extracted from the kit's layout; signoff prints "met on the schematic" for these rows because part
+of the macro is still schematic. cal_error and model_agreement come from the real-number model
+(doc/mrt_model.md) with its parameters from block runs on transistors at each corner. Each drawn leaf also
+passes its own configuration (signoff/mrt_ring.toml, mrt_restore.toml, mrt_latch.toml: drc, lvs, pex and one
+row); the reference and ready detector hold their rows at eight crossings of passives against transistors
+(signoff/mrt_bias_crossings.toml) and the correction its row at ten (signoff/mrt_cal_crossings.toml). The
+datasheet, doc/datasheet.md, is made from the same run. The crossings outside CI are in doc/crossings.md,
+the review table in doc/design_review.rst, the failures met in doc/failures.md.
 
 ![One conversion at typical](doc/conv_tt.png)
 

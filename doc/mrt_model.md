@@ -71,5 +71,5 @@ count the wake pin's buffer and the d_cosim bridge.
 
 The correction leaves 0.09 C at tt, 1.82 C at ss, 2.08 C at ff, 0.25 C at sf and 0.84 C at fs (cal bench,
 1.8 V), and 0.43-2.83 C at the ten crossings of devices against passives (signoff/mrt_cal_crossings.toml,
-worst ss with res low). Every figure here is from `signoff sim` runs of 2026-12-24 of the committed design,
-and the same runs in CI give the same numbers.
+worst ss with res low). Every figure here is from the clean-clone CI run of 2026-12-24 (`signoff run`), and
+earlier `signoff sim` runs of the same design gave the same numbers.
