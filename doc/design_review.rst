@@ -163,7 +163,7 @@ crossings), both of 2026-12-24, unless another run is named.
        to 3.5 C).
      - L
      - Not fixed. Two resizings of the reference (doc/mrt_bias.md) did not bring every corner within 2 C without slowing its start-up, and the design is unchanged. On the drawn core the residual fell without a change. The one-point correction on the model is judged at every device corner with each resistor corner (signoff/mrt_cal_crossings.toml).
-     - make crossings, one-point residual at every device corner with each resistor corner: worst 2.74 C (ss devices, res low), 1.68-2.74 C at res low or high, within 0.84 C at nominal (before: 3.52 C on the schematic).
+     - make crossings, one-point residual at every device corner with each resistor corner: worst 2.74 C (ss devices, res low), 1.68-2.74 C at res low or high, within 0.84 C at nominal (before: 3.52 C on the schematic). On the model with the fixed typical fit (CI): cal_error 0.09-2.08 C at the five corners (met; stretch missed at ff, res low), cal_error_crossings 0.43-2.83 C at the ten crossings (met). A third resizing (doc/mrt_bias.md) was worse.
    * - R25
      - The control leaks ~3.7 uA at ff, 100 C (flow's power report at ff_100C_1v95: 7.3 uW for 498 cells,
        85 flip-flops), so the macro as a whole is not sub-microamp in power-down at that corner.
