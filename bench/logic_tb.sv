@@ -93,6 +93,14 @@ module logic_tb;
         return real'(c) > K_HZ * f - 1.01 && real'(c) < K_HZ * f + 1.01;
     endfunction
 
+    // two codes landed, in order, for two forced frequencies
+    task automatic check_two_codes(input real f_first, input real f_second);
+        check(landed.size() == 2, $sformatf("%0d codes from two requests", landed.size()));
+        if (landed.size() == 2)
+            check(near(landed[0], f_first) && near(landed[1], f_second),
+                  $sformatf("codes %0d, %0d for %0.1f and %0.1f steps", landed[0], landed[1], K_HZ * f_first, K_HZ * f_second));
+    endtask
+
     task automatic pulse_wake(input real width);
         wake = 1'b1;
         #(width);
@@ -295,10 +303,7 @@ module logic_tb;
         wait_result(gd, ge);
         wait_result(gd, ge);
         #(30.0 * TCLK);
-        check(landed.size() == 2, $sformatf("%0d codes from two requests", landed.size()));
-        if (landed.size() == 2)
-            check(near(landed[0], chain_f[0]) && near(landed[1], chain_f[1]),
-                  $sformatf("codes %0d, %0d for %0.1f and %0.1f steps", landed[0], landed[1], K_HZ * chain_f[0], K_HZ * chain_f[1]));
+        check_two_codes(chain_f[0], chain_f[1]);
 
         // back to back: each request in the period after the previous done, and one kept from POWER
         case_name = "back-to-back requests";
@@ -315,6 +320,7 @@ module logic_tb;
             if (i < 4)
                 check(near(landed[i], chain_f[i]),
                       $sformatf("code %0d of request %0d, for %0.1f steps", landed[i], i + 1, K_HZ * chain_f[i]));
+
         // A wake edge in the period in which a request is accepted meets the capture flop's clear, and the
         // conversion just accepted serves it.
         case_name = "request in the accepting period";
@@ -327,6 +333,7 @@ module logic_tb;
         wait_result(gd, ge);
         #(60.0 * TCLK);
         check(landed.size() == 1, $sformatf("%0d codes from two requests in one period", landed.size()));
+
         case_name = "request kept from POWER";
         landed.delete();
         dut.u_analog.f_force_hz = chain_f[2];
@@ -339,10 +346,7 @@ module logic_tb;
         wait_result(gd, ge);
         wait_result(gd, ge);
         #(30.0 * TCLK);
-        check(landed.size() == 2, $sformatf("%0d codes from two requests", landed.size()));
-        if (landed.size() == 2)
-            check(near(landed[0], chain_f[2]) && near(landed[1], chain_f[1]),
-                  $sformatf("codes %0d, %0d for %0.1f and %0.1f steps", landed[0], landed[1], K_HZ * chain_f[2], K_HZ * chain_f[1]));
+        check_two_codes(chain_f[2], chain_f[1]);
 
         // the gated clock stops after the idle hold while clk runs, and starts again for a request
         case_name = "clock gated while idle";

@@ -2,17 +2,14 @@
 import bisect
 import math
 import os
-import re
 import sys
+
+from slopes import MeasureError, figures
 
 N2 = 30                 # phase steps per ring period (2N, N = 15)
 T_WINDOW = 64 * 250e-9  # count window, 64 periods of the 4 MHz clk
 LOBES = 20              # window lobes integrated point by point; the envelope's mean above them
 USAGE = "usage: noise.py post [DIR]   (DIR holds run.log and noise.txt; default $SIGNOFF_DIR)"
-
-
-class MeasureError(Exception):
-    pass
 
 
 def read_psd(path):
@@ -92,24 +89,9 @@ def windowed_variance(psd, tw=T_WINDOW, top=None):
     return low + trapezoid(ln_grid, envelope)
 
 
-def figures(text, names):
-    out = {}
-    for n in names:
-        m = re.findall(rf"^\s*{re.escape(n)}\s*=\s*(\S+)\s*$", text, re.M)
-        if len(m) != 1:
-            raise MeasureError(f"{len(m)} lines print {n}, not one")
-        try:
-            out[n] = float(m[0])
-        except ValueError:
-            raise MeasureError(f"{n} = {m[0]} is not a number")
-        if not math.isfinite(out[n]):
-            raise MeasureError(f"{n} = {m[0]} is not a number")
-    return out
-
-
 def code_noise(log_text, psd):
     """The code's noise, with the ring's frequency taken proportional to its feed current."""
-    g = figures(log_text, ["t_lo", "t_hi", "f_lo", "f_hi", "i_feed_ua"])
+    g = figures(log_text, ["t_lo", "t_hi", "f_lo", "f_hi", "i_feed_ua"], positive=False)
     if min(g["f_lo"], g["f_hi"]) <= 0:
         raise MeasureError("a frequency is not positive")
     # the unit current is 1.5-3.5 uA over the corners; far below, the reference sat at its zero-current point

@@ -31,7 +31,8 @@ class MeasureError(Exception):
     pass
 
 
-def figures(text, names):
+def figures(text, names, positive=True):
+    """{name: value} of the lines 'name = number', each printed exactly once (and above 0, if positive)."""
     out = {}
     for n in names:
         m = re.findall(rf"^\s*{re.escape(n)}\s*=\s*(\S+)\s*$", text, re.M)
@@ -41,7 +42,9 @@ def figures(text, names):
             v = float(m[0])
         except ValueError:
             raise MeasureError(f"{n} = {m[0]} is not a number")
-        if not (v > 0 and math.isfinite(v)):
+        if not math.isfinite(v):
+            raise MeasureError(f"{n} = {m[0]} is not a number")
+        if positive and not v > 0:
             raise MeasureError(f"{n} = {m[0]} is not a positive number")
         out[n] = v
     return out

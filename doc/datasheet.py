@@ -417,30 +417,29 @@ def plot_code_temp(tc, conv, corners):
     save(fig, "ds_code_temp.png")
 
 
-def plot_code_supply(supply, corners):
+def plot_corners(data, corners, xlabel, ylabel, title, name, **legend):
+    """One line with markers for each corner's (x, y) points."""
     fig, ax = figure()
     for c in corners:
-        if c in supply:
-            v, code = zip(*supply[c])
-            ax.plot(v, code, "o-", color=COLOURS.get(c), lw=1.2, ms=4, label=c)
-    ax.set_xlabel("VDD (V)")
-    ax.set_ylabel("raw code (steps), 27 C")
-    ax.set_title("raw code against supply at 27 C, counted windows", fontsize=9)
-    ax.legend(fontsize=8, loc="center left", bbox_to_anchor=(1.0, 0.5))
-    save(fig, "ds_code_supply.png")
+        if c in data:
+            x, y = zip(*data[c])
+            ax.plot(x, y, "o-", color=COLOURS.get(c), lw=1.2, ms=4, label=c)
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title, fontsize=9)
+    ax.legend(fontsize=8, **legend)
+    save(fig, name)
+
+
+def plot_code_supply(supply, corners):
+    plot_corners(supply, corners, "VDD (V)", "raw code (steps), 27 C",
+                 "raw code against supply at 27 C, counted windows", "ds_code_supply.png",
+                 loc="center left", bbox_to_anchor=(1.0, 0.5))
 
 
 def plot_cal(errors, corners):
-    fig, ax = figure()
-    for c in corners:
-        if c in errors:
-            t, e = zip(*errors[c])
-            ax.plot(t, e, "o-", color=COLOURS.get(c), lw=1.2, ms=3, label=c)
-    ax.set_xlabel("temperature (C)")
-    ax.set_ylabel("corrected error (C)")
-    ax.set_title("error after the one-point correction at 50 C, 1.8 V (model)", fontsize=9)
-    ax.legend(fontsize=8)
-    save(fig, "ds_cal_error.png")
+    plot_corners(errors, corners, "temperature (C)", "corrected error (C)",
+                 "error after the one-point correction at 50 C, 1.8 V (model)", "ds_cal_error.png")
 
 
 # ---- PROJECT SOURCES: README, RTL, FIT

@@ -1,16 +1,16 @@
 #!/usr/bin/env python3
 """The model's command benches: block runs at the corner, the real-number model, and the one-point correction.
 
-  bench.py model    block runs over 0-100 C and 1.62/1.8/1.98 V, the model at 0 and 100 C at the corner's supply,
-                    and the whole macro on transistors (bench/conv.sp) at the same points; prints agree_pct
-  bench.py cal      block runs over 0-100 C at 1.8 V, the model over 0-100 C in 5 C steps, the one-point
+  bench.py model    block runs at 0 and 100 C and 1.62/1.8/1.98 V, the model at 0 and 100 C at the corner's
+                    supply, and the whole macro on transistors (bench/conv.sp) at the same points; prints
+                    both codes, the model's t_wake and agree_pct
+  bench.py cal      block runs over 0-100 C in 25 C steps at 1.8 V, the model over 0-100 C in 5 C steps, the one-point
                     correction with model/fit.txt; prints error_c. It first writes fit.txt, the fit of these
                     runs, in its folder: at tt that is the committed fit's fresh build (make fit)
 
 Run by signoff in $SIGNOFF_DIR with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_VDD set. Any failed run,
 missing file or unparsed line ends with a message and exit status 1.
 """
-import math
 import os
 import re
 import subprocess

@@ -146,9 +146,9 @@ writes the included file in place with the project's root filled in.
 **Block runs at 2 ns steps with the conversion's tolerances scattered the frequency by 0.9%.** With
 xtrtol = 7, reltol = 3e-3 and 2 ns steps, the ring's frequency at tt, 0 C came out 0.87% above the value at
 1 ns and 0.5 ns (which agree within 0.1%), against ~0.1% at 50 and 100 C. The block runs keep 1 ns steps and
-the default tolerances (model bench, tt).
+the default tolerances (block runs at tt, 0/50/100 C, outside CI, 2026-12-24).
 
-**The control leaks ~3.7 uA at ff, 100 C.** The flow's power report at the fast corner (ff_100C_1v95) gives
+**The control leaks ~3.7 uA at ff, 100 C.** The flow's power report at the fast corner (ff_100C_1v95, CI run of 2026-12-24) gives
 7.3 uW for the 498 placed cells, ~35 nW for each of the 85 flip-flops. The analog half's power-down current
 is 4.7 nA at ff, 1.98 V, 100 C, so the macro as a whole is not sub-microamp in power-down at that corner,
 though it is at tt. Not fixed: the code and valid registers must hold while idle. Open in the review table
@@ -157,5 +157,6 @@ though it is at tt. Not fixed: the code and valid registers must hold while idle
 **Residual of the one-point correction above 2 C (attempt 3).** K = 4 with nfet units 2/20 and the resistor
 lengthened to 4 x 20.5 um, for deeper inversion at the same current. With its own typical fit the cal bench
 (model from block runs on the drawn core) left 15.0 C at ss with res low, 6.7 C at tt with res low and
-5.0 C at sf with res low. Cause: the current at low R rose 34% above typical and the ring's feed left
-saturation when hot. Not adopted; cal_error_stretch stays missed (2.08 C at ff, res low) with three attempts.
+5.0 C at sf with res low. At low R the code at 50 C came out 34% above typical (3965 against 2966 at tt);
+the ring's feed nearing the end of its saturation when hot, as seen before at ss with low R, is the likely
+cause but was not checked in this run. Not adopted; cal_error_stretch stays missed (2.08 C at ff, res low) with three attempts.

@@ -61,7 +61,7 @@ not reach it, and the design above stays:
 |---|---|---|---|---|
 | 1 | K = 3, nfet 2.5/20, pfet_01v8_lvt 12/12, R 4 x l=15.5 | 3.3 / 4.8 / 6.6 us | 1.1-1.2 C at res low, 2.1-2.5 C at res high, 2.72 C at fs with res low | start-up too slow for the window, which opens ~2 us after VDDA rises |
 | 2 | K = 3, nfet 1.5/15, pfet_01v8_lvt 8/4, R 4 x l=17.9 | 1.0 / 1.1 / 1.7 us | 2.07 C at tt with res low and high, 2.45 C at fs with res low, 3.49 C at ff with res high | start-up fixed, residual worse at ff with res high |
-| 3 | K = 4, nfet 2/20 (M1, M2, SN), pfet_01v8_lvt 4/10, R 4 x l=20.5 | not run | with its own typical fit, on the model (cal bench, drawn core): 15.0 C at ss with res low, 6.7 C at tt with res low, 5.0 C at sf with res low; 1.3-2.0 C at ss, ff and the high-R corners | worse: the current at low R is 34% above typical and the ring's feed leaves saturation when hot |
+| 3 | K = 4, nfet 2/20 (M1, M2, SN), pfet_01v8_lvt 4/10, R 4 x l=20.5 | not run | with its own typical fit, on the model (cal bench, drawn core): 15.0 C at ss with res low, 6.7 C at tt with res low, 5.0 C at sf with res low; 1.3-2.0 C at ss, ff and the high-R corners | worse: at low R the code at 50 C is 34% above typical; the cause (likely the ring's feed near the end of saturation when hot) was not checked |
 
 - Deeper inversion alone (W/L 0.05-0.2 at K = 4) moved the coefficient's dependence on the current only
   slowly, and below W/L 0.1 nb rose to 1.1-1.5 V when hot, taking M4 out of saturation.

@@ -32,12 +32,14 @@ the ring where the control would (6 clk periods after the clk edge that follows 
 model/bench.py fits the rising edges of ta after the first 1 us: f is the slope and dt the intercept,
 since the k-th rise is step 2N k.
 
-- Largest step 1 ns, default tolerances. At 0.5 ns the frequency moves by 0.02-0.11% (tt, 0/50/100 C).
+- Largest step 1 ns, default tolerances. At 0.5 ns the frequency moves by 0.02-0.11% (block runs at tt,
+  1.8 V, 0/50/100 C with both steps, outside CI, 2026-12-24).
 - The model bench runs 0 and 100 C at 1.62, 1.8 and 1.98 V; the cal bench runs 0-100 C in 25 C steps at
-  1.8 V. Between 25 C nodes, linear interpolation departs from the curve by ~0.03% (0.1 C).
+  1.8 V. Between 25 C nodes, linear interpolation departs from the curve by ~0.03% (0.1 C), estimated from
+  the bend of those 0/50/100 C points (0.13% at 50 C over 50 C nodes).
 
-At tt (model bench, 2026-12-24), f runs from 4.71 MHz at 0 C to 6.81 MHz at 100 C (1.8 V) and falls by ~1%
-from 1.62 to 1.98 V. dt is +81 to +150 ns, 12 to 21 steps, longer at high supply, where the rail has further
+At tt (model bench in the clean-clone CI run of 2026-12-24), f runs from 4.71 MHz at 0 C to 6.81 MHz at
+100 C (1.8 V) and falls by ~1% from 1.62 to 1.98 V. dt is +81 to +150 ns, 15 to 23 steps, longer at high supply, where the rail has further
 to fall. t_ready is 0.40-0.70 us.
 
 ## One-point ratio correction
@@ -48,7 +50,8 @@ Each instance stores its code at 50 C, D(50), as the factor k = C / D(50). A cod
 
 with C = 8192 and the coefficients in model/fit.txt. The fit is made at tt, 1.8 V, from the model's codes over
 0-100 C in 5 C steps, by the cal bench (`make fit`); signoff's rebuilt check compares it on every run with
-the fit of that run. A second order leaves 0.09 C at tt (first order 0.17 C), so a third is not used.
+the fit of that run. A second order leaves 0.09 C at tt (cal bench, CI run of 2026-12-24); on the same codes a first order
+leaves 0.17 C and a third 0.08 C (outside CI), so the second is used.
 
 The correction removes the instance's gain but not a change of the coefficient's shape. What remains is
 the difference between the corner's normalised curve and typical's: ss reads high at 0 C, ff low at 0 C
