@@ -38,15 +38,18 @@ module logic_tb;
     realtime     t_done = 0.0, t_pd_fall = 0.0, t_err = 0.0;
 
     always @(posedge done) begin
-        int s;
+        int  s;
+        real counted;
         t_done = $realtime;
         #1;
         s = dut.u_analog.steps_at_strobe;
         n_done++;
         landed.push_back(code);
-        if (dut.u_analog.f_force_hz > 0.0)
-            check(real'(s) > K_HZ * dut.u_analog.f_hz - 1.01 && real'(s) < K_HZ * dut.u_analog.f_hz + 1.01,
-                  $sformatf("model counted %0d steps, 2N f Tw = %0.2f", s, K_HZ * dut.u_analog.f_hz));
+        if (dut.u_analog.f_force_hz > 0.0) begin
+            counted = 30.0 * dut.u_analog.f_hz * (TW_S + dut.u_analog.dt_s);
+            check(real'(s) > counted - 1.01 && real'(s) < counted + 1.01,
+                  $sformatf("model counted %0d steps, 2N f (Tw + dt) = %0.2f", s, counted));
+        end
         if (s < 15345)
             check(code == 14'(s), $sformatf("code %0d, %0d steps, f %0.6f MHz", code, s, dut.u_analog.f_hz / 1.0e6));
         else if (s >= 15360)
@@ -196,6 +199,7 @@ module logic_tb;
     real         chain_f[4]    = '{3.1e6, 4.7e6, 8.2e6, 5.5e6};
     int          states[4]     = '{POWER, SETTLE, COUNT, DECODE};
     string       state_names[4] = '{"POWER", "SETTLE", "COUNT", "DECODE"};
+    real         f_lead, n_lead;
 
     initial begin
         dut.u_analog.t_ready_force_s = 1.0e-6;
@@ -216,6 +220,16 @@ module logic_tb;
         sweep("seam sweep at 15240 steps", 15240.3, 96.0, 0.4);
         case_name = "random f in 3-9 MHz";
         repeat (100) convert(uniform(3.0e6, 9.0e6));
+
+        // start offsets of one to two ring periods: every step before t_en must still reach the counters
+        case_name = "start offset of 28-62 steps";
+        for (int i = 0; i < 17; i++) begin
+            f_lead = uniform(4.0e6, 9.0e6);
+            n_lead = 28.0 + 2.0 * (i + uniform(0.0, 1.0));
+            dut.u_analog.dt_force_s = n_lead / (30.0 * f_lead);
+            convert(f_lead);
+        end
+        dut.u_analog.dt_force_s = 0.0;
 
         // overflow: past a wrap of the 9-bit counters the code saturates
         sweep("sweep across the counters' wrap", 15336.3, 40.0, 0.7);

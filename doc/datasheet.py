@@ -1,15 +1,21 @@
 #!/usr/bin/env python3
+import argparse
 import csv
 import datetime
+import glob
 import json
 import math
 import os
 import re
+import subprocess
 import sys
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DOC = os.path.join(ROOT, "doc")
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import code2temp  # noqa: E402
+
 N2 = 30             # phase steps per ring period (2N, N = 15)
 T_WINDOW = 16e-6    # count window, 64 periods of the 4 MHz clk
 HOST_PINS = ["clk", "rst_n", "wake", "code", "valid", "done", "err"]
@@ -45,6 +51,10 @@ SHORT = {
     "code_noise": "code noise, estimate",
     "logic_leakage": "idle leakage of the control, flow's fast corner",
 }
+TRIM_ROWS = ["trim_error", "trim_error_supply_low", "trim_error_supply_high", "trim_error_noise"]
+K_INT_BITS = 3      # k < 8, so any D(50) above 1024
+K_FRAC_BITS = 13    # with C = 2^13, k_q = round(2^26 / D(50))
+T_TRIM = 50
 SOURCE_OF_BENCH = {"model": "model", "cal": "model", "logic": "RTL (Icarus)",
                    "logic_reset": "RTL and netlist (Icarus)", "flow": "OpenROAD flow"}
 
@@ -187,8 +197,43 @@ def close(a, b):
 
 
 def run_date(run):
-    stamp = os.path.getmtime(os.path.join(run, "spec", "values.csv"))
+    path = os.path.join(run, "spec", "values.csv")
+    try:
+        stamp = os.path.getmtime(path)
+    except OSError as e:
+        raise DataError(f"cannot read {path}: {e.strerror}")
     return datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).strftime("%Y-%m-%d")
+
+
+def git(*args):
+    try:
+        done = subprocess.run(["git", "-C", ROOT, *args], capture_output=True, text=True)
+    except OSError as e:
+        raise DataError(f"git {args[0]}: {e.strerror} (give --commit)")
+    if done.returncode != 0:
+        raise DataError(f"git {args[0]}: {done.stderr.strip() or 'failed'} (give --commit)")
+    return done.stdout.strip()
+
+
+def source_commit():
+    """(commit, clean) of the project's checkout. The generator's own outputs do not count as changes."""
+    commit = git("rev-parse", "--short=12", "HEAD")
+    changed = git("status", "--porcelain", "--untracked-files=no", "--", ".",
+                  ":(exclude)doc/datasheet.md", ":(exclude)doc/ds_*.png")
+    return commit, not changed
+
+
+def run_label(folder, date, commit=None, command=None):
+    """The run as the datasheet names it: command, commit and date."""
+    if not command:
+        signed = os.path.exists(os.path.join(folder, "report.json"))
+        command = "`signoff run signoff/mamringtherm.toml`" if signed else "`signoff sim`"
+    if commit:
+        return f"{command}, commit {commit}, {date}"
+    commit, clean = source_commit()
+    if clean:
+        return f"{command}, commit {commit}, {date}"
+    return f"{command}, working tree of {date} (commit {commit} with local changes)"
 
 
 def report_of(run):
@@ -359,6 +404,32 @@ def cal_errors(run, rows):
     return out
 
 
+def cal_d50(run, rows):
+    """{corner: D(50)}, the code_50 that the cal bench prints at each corner of the cal_error row."""
+    row = next((r for r in rows if r.name == "cal_error"), None)
+    out = {}
+    for where, _, _ in (row.points if row else []):
+        path = os.path.join(run, "spec", "cal", folder_of(where), "command.log")
+        got = printed(path, r"code_50")
+        if "code_50" not in got:
+            raise DataError(f"{path}: no code_50 printed")
+        out[corner_of(where)] = got["code_50"]
+    return out
+
+
+def crossing_d50(folder):
+    """{crossing: D(50)} from a run of the cal bench at the crossings (signoff/mrt_cal_crossings.toml)."""
+    out = {}
+    for path in sorted(glob.glob(os.path.join(folder, "spec", "cal", "*", "command.log"))):
+        got = printed(path, r"code_50")
+        if "code_50" not in got:
+            raise DataError(f"{path}: no code_50 printed")
+        out[re.sub(r"_(vdd|temp)_.*$", "", os.path.basename(os.path.dirname(path)))] = got["code_50"]
+    if not out:
+        raise DataError(f"{folder}: no cal runs under spec/cal")
+    return out
+
+
 def noise_figures(run):
     """{corner: figures} of the noise bench, if the run has it."""
     base = os.path.join(run, "spec", "noise")
@@ -477,15 +548,15 @@ def sequence_constants():
 
 
 def read_fit():
+    """(C, coeffs, typical D(50)) of model/fit.txt, or None before it is built."""
     path = os.path.join(ROOT, "model", "fit.txt")
     if not os.path.exists(path):
         return None
-    text = read(path)
-    c = re.search(r"^C = (\d+)\s*$", text, re.M)
-    a = re.findall(r"^a(\d+) = (\S+)\s*$", text, re.M)
-    if not c or not a or [int(i) for i, _ in a] != list(range(len(a))):
-        raise DataError(f"{path}: expected 'C = N' and a0, a1, ... lines")
-    return int(c.group(1)), [number(x, f"{path}: a{i}") for i, x in a]
+    try:
+        c, coeffs = code2temp.read_fit(path)
+        return c, coeffs, code2temp.read_d50(path)
+    except ValueError as e:
+        raise DataError(str(e))
 
 
 def corner_titles(run, tc):
@@ -505,13 +576,13 @@ def corner_titles(run, tc):
 class Run:
     """What the datasheet reads: the run folder's rows and curves, and the project's own sources."""
 
-    def __init__(self, folder, label):
-        self.label = label
+    def __init__(self, folder, crossings=None, date=None, commit=None, command=None):
         self.rows, self.missing = run_rows(folder)
         self.by_name = {r.name: r for r in self.rows}
         self.report = report_of(folder)
         self.pending = reasons(self.rows, self.report)
-        self.date = run_date(folder)
+        self.date = date or run_date(folder)
+        self.label = run_label(folder, self.date, commit, command)
         self.corners = []
         for row in self.rows:
             for where, _, _ in row.points:
@@ -528,6 +599,8 @@ class Run:
         self.conv = conv_codes(folder, self.rows)
         self.supply = supply_codes(folder, self.rows)
         self.cal = cal_errors(folder, self.rows)
+        self.d50 = cal_d50(folder, self.rows)
+        self.crossing_d50 = crossing_d50(crossings) if crossings else {}
         self.noise = noise_figures(folder)
         self.titles = corner_titles(folder, self.tc)
         self.fit = read_fit()
@@ -596,7 +669,7 @@ def section_conversion(r):
 
 def section_characteristics(r):
     out = ["## Electrical characteristics\n",
-           f"Every figure below is from the sign-off run in {r.label} of {r.date}"
+           f"Every figure below is from one sign-off run, {r.label}"
            + (f" (verdict {r.report['verdict']})" if r.report.get("verdict") else "") + ", at these corners:\n"]
     out += [f"- {r.titles[c]}" for c in r.corners if c in r.titles]
     out.append("")
@@ -646,16 +719,144 @@ def section_curves(r):
     return out
 
 
-def section_correction(r):
-    out = ["## Correction\n",
-           "The raw code D is corrected with one trim point at 50 C and a fixed fit made at typical:\n",
-           "    k = C / D(50 C)", "    u = k D / C - 1", "    T = a0 + a1 u + a2 u^2 + ...\n"]
+def fit_reads(u, coeffs):
+    """The fit's temperature at u itself (D = 1 + u with k = C = 1)."""
+    return code2temp.temperature(1.0 + u, 1.0, 1.0, coeffs)
+
+
+def u_of(t, coeffs):
+    """u at which the fit reads t, by bisection over |u| <= 0.5."""
+    lo, hi = -0.5, 0.5
+    if not fit_reads(lo, coeffs) < t < fit_reads(hi, coeffs):
+        raise DataError(f"the fit does not reach {t:g} C for |u| <= 0.5")
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if fit_reads(mid, coeffs) < t else (lo, mid)
+    return (lo + hi) / 2
+
+
+def reference_shift(t, error, coeffs):
+    """Change of the reading at t when the part sat at T_TRIM + error during the trim."""
+    ratio = 1 + u_of(t, coeffs)
+    return (fit_reads(ratio / (1 + u_of(T_TRIM + error, coeffs)) - 1, coeffs)
+            - fit_reads(ratio / (1 + u_of(T_TRIM, coeffs)) - 1, coeffs))
+
+
+def clock_shift(t, ratio, coeffs):
+    """Change of the reading at t when clk runs ratio times faster in use than at the trim."""
+    u = u_of(t, coeffs)
+    return fit_reads((1 + u) / ratio - 1, coeffs) - fit_reads(u, coeffs)
+
+
+def lsb_shift(coeffs, k_min):
+    """Largest change of the reading over 0-100 C for half an LSB of k, at the smallest k."""
+    half = 2.0 ** -(K_FRAC_BITS + 1)
+    worst = 0.0
+    for t in (0, T_TRIM, 100):
+        u = u_of(t, coeffs)
+        worst = max(worst, abs(fit_reads((1 + u) * (1 + half / k_min) - 1, coeffs) - t))
+    return worst
+
+
+def lsb_text(r, coeffs, k_min):
+    shift = lsb_shift(coeffs, k_min)
+    text = (f"The LSB of k is 2^-{K_FRAC_BITS}. Rounding k moves a reading over 0-100 C by at most "
+            f"{shift:.4f} C, at the smallest k ({k_min:.3f})")
+    if "tt" not in r.tc:
+        return text + "."
+    step = 1 / slope_at(r.tc["tt"], 27)
+    return text + f", {shift / step:.2f} of a phase step ({step:.2g} C at tt, 27 C)."
+
+
+def d50_text(r, c):
+    """The D(50) codes of the run and of the crossings, and what they leave of k's integer bits."""
+    found = dict(r.d50)
+    found.update(r.crossing_d50)
+    if not found:
+        return (f"This run has no cal bench, so the range of D(50) over the corners is not given here. "
+                f"{K_INT_BITS} integer bits hold any D(50) above {c >> K_INT_BITS}.")
+    low = min(found, key=found.get)
+    high = max(found, key=found.get)
+    k_max = c / found[low]
+    if k_max >= 2 ** K_INT_BITS or found[high] >= 2 ** 14:
+        raise DataError(f"D(50) = {found[low]:g} ({low}) gives k = {k_max:.3f}, outside "
+                        f"{K_INT_BITS} integer bits")
+    where = "the run's corners" + (" and the crossings" if r.crossing_d50 else "")
+    text = (f"D(50) runs from {found[low]:g} ({low}) to {found[high]:g} ({high}) over {where} (cal bench, "
+            f"model, 1.8 V), so k runs from {c / found[high]:.3f} to {k_max:.3f}. "
+            f"{K_INT_BITS} integer bits hold any D(50) above {c >> K_INT_BITS}, "
+            f"{100 * (1 - (c >> K_INT_BITS) / found[low]):.0f}% below the lowest, which leaves room for an "
+            "instance's mismatch.")
+    if not r.crossing_d50:
+        text += " The crossings of devices and passives are not in this run."
+    return text
+
+
+def trim_rows_table(r):
+    out = ["| row | conditions | worst | unit | limit | status |", "|---|---|---|---|---|---|"]
+    for name in TRIM_ROWS:
+        row = r.by_name.get(name)
+        if row is None or not row.points:
+            out.append(f"| `{name}` | - | not in this run | - | - | - |")
+            continue
+        got = [v for _, v, _ in row.points]
+        worst = min(got) if row.limit.startswith("at least") else max(got)
+        status = row.status.replace(" on the schematic", "") + (" (stretch)" if row.stretch else "")
+        out.append(f"| `{name}` | {conditions_text(row, r.corners)} | {fmt(worst)} | {row.unit} | "
+                   f"{limit_text(row.limit, row.unit)} | {status} |")
+    return out
+
+
+def section_trim(r):
+    out = ["## Trim and temperature\n",
+           "The macro returns the raw code D and stores no trim. The host keeps one factor k for each instance, "
+           "measured once at a known 50 C, and computes the temperature from it with a fixed fit made at "
+           "typical:\n",
+           "    k = C / D(50 C)", "    u = k D / C - 1", "    T = a0 + a1 u + a2 u^2\n"]
     if r.fit is None:
         return out + ["C and a_i come from model/fit.txt, which is not built yet.\n"]
-    c, coeffs = r.fit
-    out += [f"model/fit.txt gives C = {c} and:\n", "| i | a_i (C) |", "|---|---|"]
+    c, coeffs, d50 = r.fit
+    frac = 2 ** K_FRAC_BITS
+    k_min = c / max([*r.d50.values(), *r.crossing_d50.values(), d50])
+    out += [f"model/fit.txt gives C = {c} and the coefficients below. The fit is made from the model's codes "
+            "at tt and 1.8 V over 0-100 C in 5 C steps (cal bench, `make fit`). "
+            "`python3 model/code2temp.py --d50 D50 CODE ...` applies it.\n",
+            "| i | a_i (C) |", "|---|---|"]
     out += [f"| {i} | {a:.6g} |" for i, a in enumerate(coeffs)]
-    return out + [""]
+    out += ["",
+            "### Format of k\n",
+            f"k is an unsigned fixed-point number of {K_INT_BITS + K_FRAC_BITS} bits, {K_INT_BITS} integer and "
+            f"{K_FRAC_BITS} fraction bits. With C = 2^{c.bit_length() - 1} the host computes it as "
+            f"k_q = round(2^{c.bit_length() - 1 + K_FRAC_BITS} / D(50)), and then "
+            f"u = k_q D / 2^{c.bit_length() - 1 + K_FRAC_BITS} - 1. "
+            f"The typical instance has D(50) = {d50} (model at tt, in model/fit.txt), so k = {c / d50:.4f} and "
+            f"k_q = {round(c * frac / d50)}.\n",
+            d50_text(r, c) + "\n",
+            lsb_text(r, coeffs, k_min) + "\n",
+            "### Trim procedure\n",
+            "- Supply 1.8 V.",
+            "- clk 4 MHz from the same clock source as in use. D counts over 64 clk periods, so a clock that "
+            f"runs 100 ppm faster in use than at the trim moves the reading at 50 C by "
+            f"{clock_shift(T_TRIM, 1 + 1e-4, coeffs):+.3f} C.",
+            "- One conversion at a known 50 C, or the mean of several, gives D(50). k_q is computed from it and "
+            "kept by the host."]
+    noise = r.by_name.get("code_noise")
+    if noise and noise.points:
+        got = [v for _, v, _ in noise.points]
+        out.append(f"- One conversion's code noise is {fmt(min(got))}-{fmt(max(got))} C rms (`code_noise`, an "
+                   "estimate), and it enters k as a fixed error of the instance. The mean of several "
+                   "conversions lowers it.")
+    shifts = {t: reference_shift(t, 1.0, coeffs) for t in (0, T_TRIM, 100)}
+    out += ["",
+            f"An error of the reference temperature moves every reading. If the part sits at 51 C while it is "
+            f"taken as 50 C, the reading moves by {shifts[0]:+.2f} C at 0 C, {shifts[T_TRIM]:+.2f} C at 50 C and "
+            f"{shifts[100]:+.2f} C at 100 C, in proportion for other small errors. These figures come from the "
+            "fit alone: the code ratio D(T) / D(51 C) is read through the fit and compared with "
+            "D(T) / D(50 C).\n",
+            "### Error after the trim\n",
+            "The trim bench's rows give the error that remains after this trim.\n",
+            *trim_rows_table(r), ""]
+    return out
 
 
 def section_resolution(r):
@@ -721,7 +922,7 @@ def section_limitations(r):
 
 def write(r):
     STAMP.update({"Software": "doc/datasheet.py",
-                  "Description": f"generated by doc/datasheet.py from the run in {r.label} of {r.date}"})
+                  "Description": f"generated by doc/datasheet.py from {r.label}"})
     plot_code_temp(r.tc, r.conv, r.corners)
     plot_code_supply(r.supply, r.corners)
     stale = os.path.join(DOC, "ds_cal_error.png")
@@ -730,23 +931,37 @@ def write(r):
     elif os.path.exists(stale):
         os.remove(stale)
 
-    lines = [f"<!-- generated by doc/datasheet.py from the run in {r.label} of {r.date}; "
-             "edit the generator, not this file -->",
+    lines = [f"<!-- generated by doc/datasheet.py from {r.label}. "
+             "Edit the generator, not this file. -->",
              "# mamringtherm datasheet\n", r.intro + "\n", r.diagram + "\n"]
     for section in (section_pins, section_conversion, section_characteristics, section_curves,
-                    section_correction, section_resolution, section_layout, section_limitations):
+                    section_trim, section_resolution, section_layout, section_limitations):
         lines += section(r)
     with open(os.path.join(DOC, "datasheet.md"), "w") as fh:
         fh.write("\n".join(lines))
 
 
+def arguments(argv):
+    parser = argparse.ArgumentParser(
+        description="doc/datasheet.md and its curves from a signoff run folder (e.g. build/signoff/mamringtherm).")
+    parser.add_argument("run", metavar="RUN", help="the macro's signoff run folder")
+    parser.add_argument("--crossings", metavar="FOLDER",
+                        help="a signoff run folder of signoff/mrt_cal_crossings.toml, for the range of D(50)")
+    parser.add_argument("--command", default=os.environ.get("DATASHEET_COMMAND"),
+                        help="the command that made the run, as the datasheet names it ($DATASHEET_COMMAND)")
+    parser.add_argument("--commit", default=os.environ.get("DATASHEET_COMMIT"),
+                        help="the commit it ran on ($DATASHEET_COMMIT; default git rev-parse HEAD)")
+    parser.add_argument("--date", default=os.environ.get("DATASHEET_DATE"),
+                        help="the date of the run ($DATASHEET_DATE; default the date of its values.csv)")
+    return parser.parse_args(argv[1:])
+
+
 def main(argv):
-    if len(argv) != 2:
-        raise DataError("usage: datasheet.py BUILD_SIGNOFF_DIR   (e.g. build/signoff/mamringtherm)")
-    folder = argv[1]
-    if not os.path.isdir(folder):
-        raise DataError(f"{folder} is not a folder")
-    write(Run(folder, folder.rstrip("/")))
+    args = arguments(argv)
+    for folder in (args.run, args.crossings):
+        if folder and not os.path.isdir(folder):
+            raise DataError(f"{folder} is not a folder")
+    write(Run(args.run, args.crossings, args.date, args.commit, args.command))
     return 0
 
 

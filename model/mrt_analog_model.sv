@@ -17,7 +17,8 @@ module mrt_analog_model (
     // OPERATING POINT AND BENCH KNOBS
     real temp_c          = 27.0;
     real vdd_v           = 1.8;
-    real f_force_hz      = -1.0;  // > 0: replaces f, with dt = 0
+    real f_force_hz      = -1.0;  // > 0: replaces f, with dt = dt_force_s
+    real dt_force_s      = 0.0;
     real t_ready_force_s = -1.0;  // >= 0: replaces t_ready
 
     // AT THE OPERATING POINT, TAKEN WHEN PD FALLS
@@ -103,7 +104,7 @@ module mrt_analog_model (
     always @(negedge pd) begin : power_up
         if (f_force_hz > 0.0) begin
             f_hz = f_force_hz;
-            dt_s = 0.0;
+            dt_s = dt_force_s;
         end else begin
             f_hz = lookup(2);
             dt_s = lookup(3);
@@ -119,18 +120,23 @@ module mrt_analog_model (
 
     // RING
     // Each step is placed at its own absolute time from j, so the 1 ps rounding does not add up over a window.
+    // The 2N f dt steps that the start offset puts before t_en run at twice the rate from t_en and meet the
+    // ring's own line dt later. Landing them at one instant would hide whole periods from the counters.
     logic [14:0] t = HELD;  // normalised taps, t_k = ph_k xor (k odd)
     wire  [14:0] ph = t ^ ODD;
     realtime     t_en;
 
     always @(posedge ring_en) begin : ring
-        real rate, t_step;
+        real rate, lead, place, t_step;
         rate  = 2.0 * N * f_hz * 1.0e-9;  // steps per ns
+        lead  = rate * dt_s * 1.0e9;      // 2N f dt
         t_en  = $realtime;
         steps = 0;
         forever begin
-            // step j at t_en + (j - 2N f dt) / (2N f), never before t_en
-            t_step = t_en + (steps + 1 - rate * dt_s * 1.0e9) / rate;
+            // step j at t_en + max(j / 2, j - 2N f dt) / (2N f)
+            place = steps + 1 - lead;
+            if (place < (steps + 1) / 2.0) place = (steps + 1) / 2.0;
+            t_step = t_en + place / rate;
             if (t_step > $realtime) #(t_step - $realtime);
             t[steps % N] = ~t[steps % N];
             steps = steps + 1;

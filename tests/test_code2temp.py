@@ -1,0 +1,132 @@
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import code2temp  # noqa: E402
+
+SCRIPT = os.path.join(ROOT, "model", "code2temp.py")
+FIT = "C = 8192\na0 = 49.9196\na1 = 275.098\na2 = -7.75141\nd50 = 2500\n"
+
+# u = D / 2500 - 1 = +-0.1, T = 49.9196 +- 27.5098 - 0.0775141
+T_2750 = 77.3518859
+T_2250 = 22.3322859
+
+
+def fit_file(folder, text=FIT):
+    path = os.path.join(folder, "fit.txt")
+    with open(path, "w") as f:
+        f.write(text)
+    return path
+
+
+def conv_run(top, name, title, log):
+    folder = os.path.join(top, "spec", "conv", name)
+    os.makedirs(folder)
+    with open(os.path.join(folder, "run.sp"), "w") as f:
+        f.write(title + "\n.param MC_MM_SWITCH=0\n")
+    with open(os.path.join(folder, "run.log"), "w") as f:
+        f.write(log)
+
+
+def cli(*args):
+    return subprocess.run([sys.executable, SCRIPT, *args], capture_output=True, text=True)
+
+
+class KnownCodes(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = fit_file(self.folder.name)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def test_read_fit(self):
+        c, coeffs = code2temp.read_fit(self.path)
+        self.assertEqual(c, 8192)
+        self.assertEqual(coeffs, [49.9196, 275.098, -7.75141])
+        self.assertEqual(code2temp.read_d50(self.path), 2500)
+
+    def test_trim_factor(self):
+        self.assertAlmostEqual(code2temp.trim_factor(8192, 4096), 2.0, places=12)
+        self.assertAlmostEqual(code2temp.trim_factor(8192, 2500), 3.2768, places=12)
+
+    def test_codes_above_and_below_50c(self):
+        c, coeffs = code2temp.read_fit(self.path)
+        k = code2temp.trim_factor(c, 2500)
+        self.assertAlmostEqual(code2temp.temperature(2750, k, c, coeffs), T_2750, places=4)
+        self.assertAlmostEqual(code2temp.temperature(2250, k, c, coeffs), T_2250, places=4)
+        self.assertAlmostEqual(code2temp.temperature(2500, k, c, coeffs), 49.9196, places=4)
+
+    def test_trim_moves_the_reading(self):
+        # trimmed at 2750, the same code reads a0
+        c, coeffs = code2temp.read_fit(self.path)
+        k = code2temp.trim_factor(c, 2750)
+        self.assertAlmostEqual(code2temp.temperature(2750, k, c, coeffs), 49.9196, places=4)
+
+    def test_command_line(self):
+        r = cli("--fit", self.path, "--d50", "2500", "2750", "2250")
+        self.assertEqual(r.returncode, 0, r.stderr)
+        self.assertEqual(r.stdout.splitlines(), [f"code 2750 -> {T_2750:.2f} C", f"code 2250 -> {T_2250:.2f} C"])
+
+
+class ConvRuns(unittest.TestCase):
+    def test_runs_by_supply(self):
+        with tempfile.TemporaryDirectory() as top:
+            conv_run(top, "tt_temp_27.0_vdd_1.98", "* run at tt, 1.98 V, 27 C", "code0 = 0\ncode = 2250\n")
+            conv_run(top, "tt_temp_27.0", "* run at tt, 1.8 V, 27 C", "vdd    1.8\ncode = 2750\n")
+            self.assertEqual(code2temp.conv_runs(top), [(1.8, 27.0, 2750), (1.98, 27.0, 2250)])
+            r = cli("--fit", fit_file(top), "--runs", top)
+            self.assertEqual(r.returncode, 0, r.stderr)
+            lines = r.stdout.splitlines()
+            self.assertIn("1.8, 1.98 V", lines[0])
+            self.assertIn("D(50) = 2500", lines[0])
+            self.assertEqual(lines[1:], [f"code 2750 at 1.8 volts -> {T_2750:.2f} C",
+                                         f"code 2250 at 1.98 volts -> {T_2250:.2f} C"])
+
+    def test_run_without_code_fails(self):
+        with tempfile.TemporaryDirectory() as top:
+            conv_run(top, "tt_temp_27.0", "* run at tt, 1.8 V, 27 C", "code0 = 0\n")
+            with self.assertRaises(ValueError):
+                code2temp.conv_runs(top)
+            self.assertEqual(cli("--fit", fit_file(top), "--runs", top).returncode, 1)
+
+    def test_no_runs_fails(self):
+        with tempfile.TemporaryDirectory() as top:
+            with self.assertRaises(ValueError):
+                code2temp.conv_runs(top)
+            self.assertEqual(cli("--fit", fit_file(top), "--runs", top).returncode, 1)
+
+
+class BadInput(unittest.TestCase):
+    def test_missing_fit_fails(self):
+        with self.assertRaises(ValueError):
+            code2temp.read_fit("/nonexistent/fit.txt")
+        self.assertEqual(cli("--fit", "/nonexistent/fit.txt", "--d50", "2500", "2750").returncode, 1)
+
+    def test_garbled_fit_fails(self):
+        for text in ("C = 8192\na1 = 275.098\n", "C = 8192\na0 = 49.9\na1 = x\n", "a0 = 49.9\na1 = 275\n",
+                     "C = 8192\na0 = nan\n", ""):
+            with tempfile.TemporaryDirectory() as folder:
+                path = fit_file(folder, text)
+                with self.assertRaises(ValueError, msg=repr(text)):
+                    code2temp.read_fit(path)
+                self.assertEqual(cli("--fit", path, "--d50", "2500", "2750").returncode, 1)
+
+    def test_fit_without_d50_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(ValueError):
+                code2temp.read_d50(fit_file(folder, "C = 8192\na0 = 49.9\n"))
+
+    def test_no_trim_code_fails(self):
+        with self.assertRaises(ValueError):
+            code2temp.trim_factor(8192, 0)
+        self.assertNotEqual(cli("--d50", "0", "2750").returncode, 0)
+        self.assertNotEqual(cli("2750").returncode, 0)
+
+
+if __name__ == "__main__":
+    unittest.main()
