@@ -4,11 +4,13 @@ import math
 import os
 import sys
 
+import runtime
 from slopes import MeasureError, figures
 
 N2 = 30                 # phase steps per ring period (2N, N = 15)
 T_WINDOW = 64 * 250e-9  # count window, 64 periods of the 4 MHz clk
 LOBES = 20              # window lobes integrated point by point; the envelope's mean above them
+K_B = 1.380649e-23
 USAGE = "usage: noise.py post [DIR]   (DIR holds run.log and noise.txt; default $SIGNOFF_DIR)"
 
 
@@ -91,7 +93,9 @@ def windowed_variance(psd, tw=T_WINDOW, top=None):
 
 def code_noise(log_text, psd):
     """The code's noise, with the ring's frequency taken proportional to its feed current."""
-    g = figures(log_text, ["t_lo", "t_hi", "f_lo", "f_hi", "i_feed_ua"], positive=False)
+    g = figures(log_text, ["t_lo", "t_hi", "f_lo", "f_hi", "i_feed_ua", "r_string_kohm"], positive=False)
+    if g["r_string_kohm"] <= 0:
+        raise MeasureError(f"r_string_kohm = {g['r_string_kohm']:g}: the resistor's noise source has no value")
     if min(g["f_lo"], g["f_hi"]) <= 0:
         raise MeasureError("a frequency is not positive")
     # the unit current is 1.5-3.5 uA over the corners; far below, the reference sat at its zero-current point
@@ -105,7 +109,10 @@ def code_noise(log_text, psd):
         raise MeasureError(f"the code does not rise with temperature (slope {slope:g} per C)")
     variance = windowed_variance(psd)
     rel = math.sqrt(variance) / (g["i_feed_ua"] * 1e-6)
-    return {"feed_noise_ppm": 1e6 * rel, "below_1khz_pct": 100 * windowed_variance(psd, top=1e3) / variance,
+    # the resistor's own white noise over the window, before the loop's gain of 1 (weak) to 2 (strong inversion)
+    kelvin = (g["t_lo"] + g["t_hi"]) / 2 + 273.15
+    r_thermal = math.sqrt(4 * K_B * kelvin / (g["r_string_kohm"] * 1e3) / (2 * T_WINDOW)) / (g["i_feed_ua"] * 1e-6)
+    return {"feed_noise_ppm": 1e6 * rel, "r_thermal_ppm": 1e6 * r_thermal, "below_1khz_pct": 100 * windowed_variance(psd, top=1e3) / variance,
             "code_est": code, "dcode_dc": slope,
             "code_noise_rms_steps": rel * code, "code_noise_rms_c": rel * code / slope}
 
@@ -122,6 +129,10 @@ def main(argv):
     except OSError as e:
         raise MeasureError(f"cannot read {os.path.join(folder, 'run.log')}: {e.strerror}")
     res = code_noise(text, read_psd(os.path.join(folder, "noise.txt")))
+    try:
+        res["run_s"] = runtime.cpu_seconds(text)
+    except runtime.RuntimeMissing as e:
+        raise MeasureError(str(e))
     for k, v in res.items():
         print(f"{k} = {v:.6g}")
     return 0

@@ -27,6 +27,25 @@ Vsense rep rail 0
 Vrail rail 0 1.1
 Hsense isense 0 Vsense 1
 
+* ---- thermal noise of the reference's resistor
+* The kit's res_high_po is a behavioural resistor and makes no noise in .noise. Its thermal noise is added
+* in Norton form, a current of density 4kT/R across the string (ns to VSS): rnoise, a plain resistor of the
+* string's value shorted by vnoise, so it carries no DC current and its noise current flows in vnoise, and
+* fnoise, which copies that current into ns. fnoise is noiseless and loads nothing, so the circuit and its
+* operating point are unchanged. One source across the string stands for the four segments' sources below
+* ~1 GHz, where the segments' few fF to the substrate are open. Poly 1/f noise is not modelled.
+* rnoise takes the string's value at the corner and temperature from a replica of the four segments driven
+* at V(ns) by erep.
+Erep rrep 0 xana.xbias.xcore.ns 0 1
+Vrep rrep rr0 0
+XRrep1 rr0 rr1 0 sky130_fd_pr__res_high_po_0p35 l=14.5
+XRrep2 rr1 rr2 0 sky130_fd_pr__res_high_po_0p35 l=14.5
+XRrep3 rr2 rr3 0 sky130_fd_pr__res_high_po_0p35 l=14.5
+XRrep4 rr3 0 0 sky130_fd_pr__res_high_po_0p35 l=14.5
+Rnoise rn 0 61.6k
+Vnoise rn 0 0
+Fnoise xana.xbias.xcore.ns 0 Vnoise 1
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -69,9 +88,15 @@ save all
 op
 let i_feed_ua = i(vsense)*1e6
 echo "i_feed_ua = $&i_feed_ua"
+let r_string = v(xana.xbias.xcore.ns)/i(vrep)
+let r_string_kohm = r_string/1e3
+echo "r_string_kohm = $&r_string_kohm"
+alter rnoise = $&r_string
 noise v(isense) vdd dec 20 1 1g
 * the spectrum is the plot before the integrated noise
 setplot previous
 wrdata noise.txt onoise_spectrum
+* the run's CPU time, for the table of bench costs (bench/runtime.py)
+rusage totalcputime
 .endc
 .end

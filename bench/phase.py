@@ -12,11 +12,13 @@ stays or moves up by one step, modulo 30.
   phase.py count WAVES   prints captures, missing_codes (codes 0 ... 29 never seen), order_errors (steps
                          between neighbours in phase other than 0 or +1, modulo 30; an invalid code counts
                          too) and widest_step_ratio (the widest code's share of the period over 1/30; each
-                         code's width runs between the midpoints of its first and last neighbours)
-  phase.py post          the same for $SIGNOFF_DIR/phase.txt
+                         code's width runs between the midpoints of its first and last neighbours) and
+                         widest_gap_ratio (the widest phase gap between neighbouring captures over 1/30,
+                         the resolution of the sweep: a code narrower than it may be missed)
+  phase.py post          the same for $SIGNOFF_DIR/phase.txt, and the run's CPU time run_s (bench/runtime.py)
 
-A missing file or column, an unparsed line, or fewer than 60 captures with a ring edge on both sides ends
-with a message and exit status 1.
+A missing file or column, an unparsed line, or fewer than MIN_CAPTURES captures with a ring edge on both
+sides ends with a message and exit status 1.
 """
 import os
 import re
@@ -24,9 +26,11 @@ import subprocess
 import sys
 import tempfile
 
+import runtime
 import steps
 
 CODES = 30
+MIN_CAPTURES = 100
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 
 
@@ -79,7 +83,7 @@ def captures(path):
         half = value_at(t, by["vdd"], when) / 2
         word = sum((value_at(t, by[f"q{k}"], when) > half) << k for k in range(15))
         out.append((phase, word))
-    if len(out) < 60:
+    if len(out) < MIN_CAPTURES:
         raise MeasureError(f"only {len(out)} captures with a ring edge on both sides")
     codes = decode([w for _, w in out])
     return [(ph, c) for (ph, _), c in zip(out, codes)]
@@ -125,22 +129,29 @@ def judge(caps):
             pb = pb + 1 if i == n - 1 else pb
             bounds.append(((pa + pb) / 2) % 1.0)
     widths = [((b - a) % 1.0) for a, b in zip(bounds, bounds[1:] + bounds[:1])] if len(bounds) > 1 else [1.0]
+    phases = [p for p, _ in caps]
+    gaps = [b - a for a, b in zip(phases, phases[1:] + [phases[0] + 1])]
     return {"captures": n, "missing_codes": missing, "order_errors": errors,
-            "widest_step_ratio": max(widths) * CODES}
+            "widest_step_ratio": max(widths) * CODES, "widest_gap_ratio": max(gaps) * CODES}
 
 
 def main(argv):
     if len(argv) == 3 and argv[1] == "count":
-        path = argv[2]
+        path, folder = argv[2], None
     elif len(argv) == 2 and argv[1] == "post":
-        d = os.environ.get("SIGNOFF_DIR")
-        if not d:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
             raise MeasureError("SIGNOFF_DIR is not set")
-        path = os.path.join(d, "phase.txt")
+        path = os.path.join(folder, "phase.txt")
     else:
         raise MeasureError("usage: phase.py count WAVES | phase.py post")
     for k, v in judge(captures(path)).items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    if folder:
+        try:
+            runtime.print_run_seconds(folder)
+        except runtime.RuntimeMissing as e:
+            raise MeasureError(str(e))
     return 0
 
 

@@ -7,24 +7,35 @@ The deck prints raw figures into run.log; this script reads them and prints the 
                            tc_min_pct_per_c and tc_max_pct_per_c, the smallest and largest local
                            coefficient 100 (ln f2 - ln f1)/(T2 - T1) over neighbouring temperatures
                            (a positive minimum also shows f monotonic), f0_mhz, f100_mhz
-  slopes.py supply [DIR]   counts the steps of the one window in each of DIR/waves_v162.txt, waves_v180.txt,
-                           waves_v198.txt (27 C) and waves_t22.txt, waves_t32.txt (1.8 V) on the ring's own taps
-                           (steps.py), prints them as code_v162 ... code_t32, then dcode_dmv (the larger |slope|
-                           of the two supply segments, steps per mV), dcode_dc (steps per C at 1.8 V) and
-                           c_per_mv = dcode_dmv / dcode_dc (C per mV); a temperature slope that is not positive
-                           fails
+  slopes.py supply [DIR]   estimates the code of one conversion window (T_WINDOW from the ring's start) in
+                           each of DIR/waves_v162.txt, waves_v180.txt, waves_v198.txt (27 C) and waves_t22.txt,
+                           waves_t32.txt (1.8 V), prints them as code_v162 ... code_t32, then dcode_dmv (the
+                           larger |slope| of the two supply segments, steps per mV), dcode_dc (steps per C at
+                           1.8 V), c_per_mv = dcode_dmv / dcode_dc (C per mV) and the run's CPU time run_s
+                           (bench/runtime.py, from DIR/run.log); a temperature slope that is not positive fails
 LOG and DIR default to $SIGNOFF_DIR/run.log and $SIGNOFF_DIR. A missing or repeated figure or file, a value
-that is not a positive number, a file with other than one window, or a missing step ends with a message and
-exit status 1.
+that is not a positive number, a waveform with other than one ring start or ending before T_COUNTED after it,
+too few or uneven steps over the settled part, or a missing column ends with a message and exit status 1.
+
+A supply window is counted on the ring's own taps (crossings of half the rail, as steps.py counts them) for
+T_COUNTED after the ring's start, which holds the rail's settling. The steps from T_SETTLED on, a whole number
+of ring periods, are fitted by least squares as t_k = a + k td, k being each step's number since the start,
+and the fitted line carries the count to the window's end: code = (t_en + T_WINDOW - a) / td. This is the
+steps counted up to T_COUNTED plus 2N (T_WINDOW - T_COUNTED) / T_settled, with the ring's phase at T_COUNTED
+taken from the fit instead of rounded to a whole step.
 """
 import math
 import os
 import re
 import sys
 
+import runtime
 import steps
 
 SUPPLY_RUNS = ("v162", "v180", "v198", "t22", "t32")
+T_WINDOW = 64 * 250e-9   # count window, 64 periods of the 4 MHz clk
+T_COUNTED = 4.5e-6       # counted from the ring's start
+T_SETTLED = 2.5e-6       # settled from here on
 
 
 class MeasureError(Exception):
@@ -63,19 +74,82 @@ def tc(text):
             "f0_mhz": f["f_0"] / 1e6, "f100_mhz": f["f_100"] / 1e6}
 
 
+def supply_columns(names, cols):
+    by = {}
+    for n, col in zip(names[1:], cols[1:]):
+        by.setdefault(steps._base(n), []).append(col)
+    for need in ("en", "vdda", "vring"):
+        if len(by.get(need, [])) != 1:
+            raise MeasureError(f"{len(by.get(need, []))} columns end in {need}, not one")
+    taps = sorted((int(k[2:]), v) for k, v in by.items() if re.fullmatch(r"ph\d+", k))
+    if not taps or [k for k, _ in taps] != list(range(len(taps))) or any(len(v) != 1 for _, v in taps):
+        raise MeasureError("tap columns are not ph0 ... ph<N-1>, each once")
+    return by["en"][0], by["vdda"][0], by["vring"][0], [v[0] for _, v in taps]
+
+
+def step_times(t, taps, vdda, vring, start, end):
+    """Sorted times in (start, end] where a tap crosses half the ring's rail, either way, while VDDA is up."""
+    up = steps.awake(vdda)
+    out = []
+    for v in taps:
+        for i in range(1, len(t)):
+            if t[i - 1] > end:
+                break
+            if t[i] <= start or not (up[i - 1] and up[i]):
+                continue
+            a = v[i - 1] - vring[i - 1] / 2
+            b = v[i] - vring[i] / 2
+            if (a < 0) == (b < 0):
+                continue
+            tc = t[i - 1] + (t[i] - t[i - 1]) * (-a) / (b - a)
+            if start < tc <= end:
+                out.append(tc)
+    return sorted(out)
+
+
+def window_code(t, en, vdda, vring, taps, window=T_WINDOW, counted=T_COUNTED, settled=T_SETTLED):
+    """{code, counted, period}: the window's steps, counted up to `counted` after the ring's start and carried
+    on by the settled period (the module's notes)."""
+    starts = steps.rising_times(t, en, vdda)
+    if len(starts) != 1:
+        raise MeasureError(f"{len(starts)} ring starts, not one")
+    t_en = starts[0]
+    t1 = t_en + counted
+    if t[-1] < t1:
+        raise MeasureError(f"the run ends {(t1 - t[-1]) * 1e9:.4g} ns before the counted part does")
+    times = step_times(t, taps, vdda, vring, t_en, t1)
+    two_n = 2 * len(taps)
+    first = next((i for i, x in enumerate(times) if x >= t_en + settled), len(times))
+    whole = (len(times) - first) // two_n * two_n
+    if whole < 3 * two_n:
+        raise MeasureError(f"{len(times) - first} steps in the settled part, fewer than three ring periods")
+    ks = list(range(len(times) - whole + 1, len(times) + 1))
+    ts = times[-whole:]
+    k_mean = sum(ks) / whole
+    t_mean = sum(ts) / whole
+    td = (sum((k - k_mean) * (x - t_mean) for k, x in zip(ks, ts))
+          / sum((k - k_mean) ** 2 for k in ks))
+    if not td > 0:
+        raise MeasureError("the settled steps do not advance in time")
+    a = t_mean - td * k_mean
+    worst = max(abs(x - a - td * k) for k, x in zip(ks, ts))
+    if worst > td / 2:
+        raise MeasureError(f"a settled step lies {worst / td:.2f} steps off the fitted line")
+    return {"code": (t_en + window - a) / td, "counted": len(times), "period": two_n * td}
+
+
 def supply_counts(d):
-    """Steps counted in the one window of each supply run's waveform."""
+    """The window's code estimated from each supply run's waveform."""
     c = {}
     for run in SUPPLY_RUNS:
+        path = os.path.join(d, f"waves_{run}.txt")
         try:
-            counts = steps.steps_of(os.path.join(d, f"waves_{run}.txt"))
-        except steps.MeasureError as e:
-            raise MeasureError(str(e))
-        if len(counts) != 1:
-            raise MeasureError(f"waves_{run}.txt holds {len(counts)} windows, not one")
-        if counts[0] <= 0:
-            raise MeasureError(f"waves_{run}.txt: no steps in the window")
-        c[f"code_{run}"] = float(counts[0])
+            names, cols = steps.read_waves(path)
+            en, vdda, vring, taps = supply_columns(names, cols)
+            got = window_code(cols[0], en, vdda, vring, taps)
+        except (steps.MeasureError, MeasureError) as e:
+            raise MeasureError(f"waves_{run}.txt: {e}")
+        c[f"code_{run}"] = got["code"]
     return c
 
 
@@ -85,6 +159,14 @@ def supply(c):
     if st <= 0:
         raise MeasureError(f"the code does not rise with temperature (slope {st:g} per C)")
     return dict(c, dcode_dmv=sv, dcode_dc=st, c_per_mv=sv / st)
+
+
+def read(path):
+    try:
+        with open(path) as fh:
+            return fh.read()
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e.strerror}")
 
 
 def main(argv):
@@ -102,13 +184,12 @@ def main(argv):
         if not os.path.isdir(path):
             raise MeasureError(f"{path} is not a folder")
         res = supply(supply_counts(path))
-    else:
         try:
-            with open(path) as fh:
-                text = fh.read()
-        except OSError as e:
-            raise MeasureError(f"cannot read {path}: {e.strerror}")
-        res = tc(text)
+            res["run_s"] = runtime.cpu_seconds(read(os.path.join(path, "run.log")))
+        except runtime.RuntimeMissing as e:
+            raise MeasureError(str(e))
+    else:
+        res = tc(read(path))
     for k, v in res.items():
         print(f"{k} = {v:.6g}")
     return 0

@@ -10,7 +10,8 @@ SCRIPT = os.path.join(HERE, "..", "bench", "noise.py")
 sys.path.insert(0, os.path.join(HERE, "..", "bench"))
 import noise  # noqa: E402
 
-LOG = "t_lo = 22\nt_hi = 32\nf_lo = 5.16e+06\nf_hi = 5.38e+06\nv_ring = 1.07\ni_feed_ua = 2.0\n"
+LOG = ("t_lo = 22\nt_hi = 32\nf_lo = 5.16e+06\nf_hi = 5.38e+06\nv_ring = 1.07\ni_feed_ua = 2.0\n"
+       "r_string_kohm = 61.56\nTotal elapsed time (seconds) = 61.5 \n")
 
 
 def psd_text(density, decades=(0, 9), per_decade=20):
@@ -57,6 +58,9 @@ class KnownAnswer(Case):
         self.assertAlmostEqual(float(got["code_noise_rms_steps"]) / (rel * code), 1.0, delta=0.02)
         self.assertAlmostEqual(float(got["code_noise_rms_c"]) / (rel * code / slope), 1.0, delta=0.02)
         self.assertAlmostEqual(float(got["below_1khz_pct"]) / (100 * 1e3 * 2 * noise.T_WINDOW), 1.0, delta=0.02)
+        # 4kT/R at 27 C and 61.56 kohm is 2.693e-25 A^2/Hz; over the 16 us window, 9.17e-11 A rms on 2 uA
+        self.assertAlmostEqual(float(got["r_thermal_ppm"]) / 45.87, 1.0, delta=0.002)
+        self.assertEqual(float(got["run_s"]), 61.5)
 
     def test_slow_noise_passes_whole(self):
         s = 1e-20
@@ -105,6 +109,18 @@ class Refuses(Case):
 
     def test_repeated_figure(self):
         self.assert_fails("2 lines print f_lo", log=LOG + "f_lo = 5.2e6\n", psd=psd_text(1e-12))
+
+    def test_missing_resistor_value(self):
+        log = LOG.replace("r_string_kohm = 61.56\n", "")
+        self.assert_fails("0 lines print r_string_kohm", log=log, psd=psd_text(1e-12))
+
+    def test_resistor_without_value(self):
+        log = LOG.replace("r_string_kohm = 61.56", "r_string_kohm = 0")
+        self.assert_fails("no value", log=log, psd=psd_text(1e-12))
+
+    def test_missing_run_time(self):
+        log = LOG.replace("Total elapsed time (seconds) = 61.5 \n", "")
+        self.assert_fails("Total elapsed time", log=log, psd=psd_text(1e-12))
 
     def test_reference_not_started(self):
         log = LOG.replace("i_feed_ua = 2.0", "i_feed_ua = 0.0001")

@@ -30,21 +30,20 @@ def word(step):
     return q
 
 
-def sweep(path, decode=decoder_ideal, n=200, dt=0.5e-9, columns=None):
+def sweep(path, decode=decoder_ideal, n=200, dt=0.5e-9, columns=None, t_stb=T_STB, t0=1e-6):
     """A ring of period T_RING (ph14 rising at k T_RING, swinging to 1.1 V under 1.8 V) and a strobe every
-    T_STB from 1 us; the latched taps hold the word of step decode(phase of the last capture) from 2 ns
+    t_stb from t0; the latched taps hold the word of step decode(phase of the last capture) from 2 ns
     after it."""
-    t0 = 1e-6
     rows = []
-    steps_n = int((t0 + (n + 1) * T_STB) / dt)
+    steps_n = int((t0 + (n + 1) * t_stb) / dt)
     code = 0
     for i in range(steps_n):
         t = i * dt
         ph14 = 1.1 if (t % T_RING) < T_RING / 2 else 0.0
-        k = math.floor((t - t0) / T_STB) if t >= t0 else -1
-        strobe = 1.8 if k >= 0 and (t - t0 - k * T_STB) < T_STB / 2 else 0.0
-        if k >= 0 and (t - t0 - k * T_STB) >= 2e-9:
-            s = t0 + k * T_STB
+        k = math.floor((t - t0) / t_stb) if t >= t0 else -1
+        strobe = 1.8 if k >= 0 and (t - t0 - k * t_stb) < t_stb / 2 else 0.0
+        if k >= 0 and (t - t0 - k * t_stb) >= 2e-9:
+            s = t0 + k * t_stb
             code = decode((s % T_RING) / T_RING)
         q = word(code)
         bits = [1.8 * ((q >> b) & 1) for b in range(15)]
@@ -67,6 +66,22 @@ class PhaseSweep(unittest.TestCase):
         self.assertEqual(res["order_errors"], 0)
         self.assertLess(abs(res["widest_step_ratio"] - 1.0), 0.25)
         self.assertGreaterEqual(res["captures"], 190)
+
+    def test_lane_sweep(self):
+        # the deck's step, (1/4 + 1.3/640) of a period: 160 captures lie at most 0.244 of a code apart
+        sweep(self.path, n=162, dt=0.1e-9, t_stb=(0.25 + 1.3 / 640) * T_RING, t0=1.0013e-6)
+        res = phase.judge(phase.captures(self.path))
+        self.assertEqual((res["missing_codes"], res["order_errors"]), (0, 0))
+        self.assertGreaterEqual(res["captures"], 158)
+        self.assertAlmostEqual(res["widest_gap_ratio"], 0.244, delta=0.02)
+        self.assertLess(abs(res["widest_step_ratio"] - 1.0), 0.3)
+
+    def test_gap_known_answer(self):
+        # a step of exactly a quarter period: four phases, gaps of 7.5 codes, 26 codes never seen
+        sweep(self.path, n=120, t_stb=0.25 * T_RING, t0=1.0013e-6)
+        res = phase.judge(phase.captures(self.path))
+        self.assertAlmostEqual(res["widest_gap_ratio"], 7.5, delta=0.02)
+        self.assertEqual(res["missing_codes"], 26)
 
     def test_missing_code(self):
         sweep(self.path, decode=lambda x: 8 if decoder_ideal(x) == 7 else decoder_ideal(x))
@@ -99,6 +114,19 @@ class PhaseSweep(unittest.TestCase):
         sweep(self.path, columns=names)
         with self.assertRaises(phase.MeasureError):
             phase.captures(self.path)
+
+    def test_post_prints_run_time(self):
+        sweep(self.path)
+        folder = os.path.dirname(self.path)
+        env = dict(os.environ, SIGNOFF_DIR=folder)
+        out = subprocess.run([sys.executable, SCRIPT, "post"], capture_output=True, text=True, env=env)
+        self.assertEqual(out.returncode, 1)
+        with open(os.path.join(folder, "run.log"), "w") as f:
+            f.write("Total elapsed time (seconds) = 120.5 \n")
+        out = subprocess.run([sys.executable, SCRIPT, "post"], capture_output=True, text=True, env=env)
+        self.assertEqual(out.returncode, 0, out.stderr)
+        self.assertIn("missing_codes = 0", out.stdout)
+        self.assertIn("run_s = 120.5", out.stdout)
 
     def test_missing_file_fails(self):
         out = subprocess.run([sys.executable, SCRIPT, "count", self.path], capture_output=True, text=True)

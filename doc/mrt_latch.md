@@ -14,3 +14,8 @@ rises. Three L = 1 um inverters delay strobe, and a NAND of strobe and the delay
   later. Between conversions VDDA is clamped, so q holds no word then.
 
 At minimum width the transmission gate did not write a 1 at ss, 0 C, 1.62 V, so it is twice the minimum.
+
+The phase sweep (bench/phase.sp) shows every code in order on the drawn core. On it the codes come in
+pairs of unequal width, the even ones 0.25-0.45 and the odd ones 1.5-1.7 times the mean (tt, 0 C, 1.98 V),
+so the strobe steps through the ring's period in four interleaved vernier lanes, 160 captures at most
+~0.25 of a mean code width apart.
