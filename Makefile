@@ -1,5 +1,6 @@
 # mamringtherm -- delay-line temperature-sensor macro on SKY130.
-#   make conv    the main job: one conversion of the whole macro at typical (tt, 1.8 V, 27 C)
+#   make conv    the main job: one conversion of the whole macro at typical (tt, 1.8 V, 27 C), and its code
+#                read as a temperature
 #   make test    what CI runs: the measurement's and the control's short tests, then `signoff run` on
 #                every configuration in signoff/ (only SIGNOFF PASS is signed off)
 #   make plot    doc/conv_tt.png from a fresh conversion at typical
@@ -30,8 +31,13 @@ $(VVP): $(CTRL_RTL)
 	@mkdir -p build
 	iverilog -g2012 -Wall -s mrt_ctrl_cosim -o $@ $(CTRL_RTL)
 
+# one conversion at typical (tt, 1.8 V, 27 C); its code is then read as a temperature with the typical
+# instance's D(50) from model/fit.txt
+CONV_OUT ?= build/signoff/mamringtherm.sim.conv
+
 conv: $(VVP) layout
-	signoff sim $(CONFIG) conv --corner tt --samples 0 --at temp=27
+	signoff sim $(CONFIG) conv --corner tt --samples 0 --at temp=27 --at vdd=1.8 --out $(CONV_OUT)
+	$(PYTHON) model/code2temp.py --runs $(CONV_OUT)
 
 bench: $(VVP) layout
 	signoff sim $(CONFIG) $(B) --corner $(C)
@@ -117,6 +123,8 @@ signoff: $(VVP) layout
 	  echo "== signoff run $$c"; cat $(LOGS)/$$n.log; \
 	  rc=$$(cat $(LOGS)/$$n.rc 2>/dev/null || echo missing); \
 	  [ "$$rc" = 0 ] || { echo "== signoff run $$c ended with $$rc"; status=1; }; done; \
+	echo "== bench costs (CPU time of every bench run, bench/costs.py)"; \
+	$(PYTHON) bench/costs.py $(foreach c,$(CONFIG) $(SMALL),build/signoff/$(basename $(notdir $(c)))) || status=1; \
 	exit $$status
 
 # the plot needs matplotlib, in a virtual environment of its own under build/

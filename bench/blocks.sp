@@ -2,10 +2,10 @@
 *
 * Header, reference, ready detector and core (extracted leaves) with the isolation cells and the kit buffers
 * that carry pd and ring_en; the control is not simulated. model/bench.py includes the corner's models and
-* cells, fills in the grid (@TEMPS@, @VDDS@) and fits each point's waveform (model/fit_blocks.py).
-* Each point: a first run with the ring held finds the ready time; the second starts the ring where the
-* control would, 6 clk periods after the clk edge that follows rdy (two synchroniser flops, one edge to
-* SETTLE, four in SETTLE), with pd released on a clk edge, and runs 2.5 us of it.
+* cells, fills in the grid (@TEMPS@, @VDDS@) and fits each point's two waveforms.
+* Each point: a first run, pd released at 0.25 us with the ring held, finds the ready time; the second starts
+* awake from the operating point (the bias settled, as SETTLE leaves it) and runs 2.5 us of the ring from its
+* held state.
 Vdd vdd 0 {vdd}
 * -- pd and ring_en as the control drives them: unit sources scaled to the supply, 2 ns edges, through
 *    200 ohm into kit buffers on VDD (sky130_fd_sc_hd__buf_2 as transistors)
@@ -26,6 +26,7 @@ Xana vdd 0 pd ring_en strobe rdy q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+option klu
 save v(pd) v(rdy) v(ring_en) v(ta)
 let n = 0
 foreach v @VDDS@
@@ -33,21 +34,18 @@ foreach v @VDDS@
   foreach t @TEMPS@
     option temp=$t
 
-    * ready time, ring held
+    * ready time: pd released at 0.25 us, the ring held
+    alter @vpdu[pwl] = [ 0 1 0.25u 1 0.252u 0 ]
     alter @venu[pwl] = [ 0 0 20u 0 20.002u 1 ]
     tran 10n 4u
-    let vh = $v/2
-    meas tran t_rdy when v(rdy)=$&vh rise=1
-    let ten = 0.25u + 250n*(ceil((t_rdy - 0.25u)/250n) + 6)
-    let ten2 = ten + 2n
-    let tstop = ten + 2.5u
-    alter @venu[pwl] = [ 0 0 $&ten 0 $&ten2 1 ]
-    set tstop = "$&tstop"
+    wrdata ready_$&n v(pd) v(rdy)
     destroy all
 
-    * ring started as the control would, on the 4 MHz grid from pd's release at 0.25 us
-    tran 1n $tstop
-    wrdata point_$&n v(pd) v(rdy) v(ring_en) v(ta)
+    * ring: awake from the operating point, the ring started from its held state at 50 ns
+    alter @vpdu[pwl] = [ 0 0 1 0 ]
+    alter @venu[pwl] = [ 0 0 50n 0 52n 1 ]
+    tran 1n 2.55u
+    wrdata ring_$&n v(ring_en) v(ta)
     echo "point $&n temp $t vdd $v"
     destroy all
     let n = n + 1

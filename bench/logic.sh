@@ -20,6 +20,7 @@ if [ "${1:-}" = parse ]; then
     exit $?
 fi
 
+start=$(date +%s)
 out=${SIGNOFF_DIR:-$root/build/logic}
 mkdir -p "$out"
 rm -f "$out/logic_tb.vvp" "$out/logic.log"
@@ -36,4 +37,5 @@ grep -v -e '^checks = ' -e '^failures = ' "$out/logic.log"
 [ "$rc" -eq 0 ] || { echo "logic bench: simulator exit $rc"; exit 1; }
 
 # A failure count above 0 is a figure for the logic_bench row, so it leaves the exit status 0.
-parse "$out/logic.log"
+parse "$out/logic.log" || exit 1
+echo "run_s = $(( $(date +%s) - start ))"

@@ -25,14 +25,22 @@ Rwake wake_src wake_in 200
 * -- the macro
 Xctrl vdd 0 clk_in rst_n_in wake_in rdy q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 ta tb pd ring_en strobe done valid err code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 mrt_ctrl_io
 Xana vdd_ana 0 pd ring_en strobe rdy q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 ta tb mrt_analog
+* -- the host's view of done, 46-68 ns late (100 kohm, 1 pF): the run stops there, once the code has settled
+Rdone_host done done_host 100k
+Cdone_host done_host 0 1p
 
 .control
 set num_threads=1
-save v(vdd) v(wake_in) v(pd) v(done) v(valid) v(err) v(xana.vdda) v(ring_en) v(strobe) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(xana.xcore.ph0) v(xana.xcore.ph1) v(xana.xcore.ph2) v(xana.xcore.ph3) v(xana.xcore.ph4) v(xana.xcore.ph5) v(xana.xcore.ph6) v(xana.xcore.ph7) v(xana.xcore.ph8) v(xana.xcore.ph9) v(xana.xcore.ph10) v(xana.xcore.ph11) v(xana.xcore.ph12) v(xana.xcore.ph13) v(xana.xcore.ph14)
+save v(vdd) v(wake_in) v(pd) v(done) v(done_host) v(valid) v(err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13)
 * timestep control: XSPICE devices make ngspice cut trtol to 1 (seven times tighter); 7 is its usual value.
 * reltol 3e-3 moves the code by under 0.2% against 1e-3 (runs at tt) and halves the run time; the code is
 * judged against the ring's own waveform in the same run.
 option xtrtol=7 reltol=3e-3
+* KLU: the same figures as the default solver, the matrix work a third shorter
+option klu
+* the run ends once the host has seen done (0.8 V, under half the lowest supply); without a done it runs
+* to 25.5 us and the done measure fails
+stop when v(done_host) > 0.8
 tran 2n 25.5u
 let len = length(time)
 let vh = v(vdd)[len-1]/2
@@ -51,5 +59,7 @@ echo "t_wake_us = $&t_wake_us"
 echo "t_pd_done_us = $&t_pd_done_us"
 echo "valid = $&valid_end"
 echo "err = $&err_end"
+* the run's CPU time, for the table of bench costs (bench/runtime.py)
+rusage cputime
 .endc
 .end

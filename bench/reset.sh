@@ -51,4 +51,4 @@ for run in rtl netlist; do
 done
 
 awk -f "$root/bench/reset_sum.awk" "$out/rtl.log" "$out/netlist.log" || fail "results incomplete"
-echo "reset: $(( $(date +%s) - start )) s"
+echo "run_s = $(( $(date +%s) - start ))"

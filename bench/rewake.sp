@@ -35,6 +35,8 @@ save v(vdd) v(wake_in) v(pd) v(done) v(valid) v(err) v(xana.vdda) v(ring_en) v(s
 * reltol 3e-3 moves the code by under 0.2% against 1e-3 (runs at tt) and halves the run time; the code is
 * judged against the ring's own waveform in the same run.
 option xtrtol=7 reltol=3e-3
+* KLU: the same figures as the default solver, the matrix work a third shorter
+option klu
 tran 2n 47u
 let vh = v(vdd)[0]/2
 let len = length(time)
@@ -88,5 +90,7 @@ let ph14 = v(xana.xcore.ph14)
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt en strobe vdda vring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14
+* the run's CPU time, for the table of bench costs (bench/runtime.py)
+rusage cputime
 .endc
 .end

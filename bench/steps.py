@@ -15,13 +15,16 @@ VDDA is above half its largest value: with the domain off, its threshold sits in
   steps.py count WAVES                 prints steps = N for each window
   steps.py post                        reads $SIGNOFF_DIR/waves.txt and $SIGNOFF_DIR/run.log, prints the
                                        steps and code_error_steps = |code - steps| for each window, where
-                                       code (code2, ...) is what the deck printed
+                                       code (code2, ...) is what the deck printed, and the run's CPU time
+                                       run_s (bench/runtime.py)
 
 Any missing file, column, edge or figure, or an unparsed line, ends with a message and exit status 1.
 """
 import os
 import re
 import sys
+
+import runtime
 
 
 class MeasureError(Exception):
@@ -184,6 +187,10 @@ def main(argv):
         for i, (s, c) in enumerate(zip(steps, codes), start=1):
             print(f"{name('steps', i)} = {s}")
             print(f"{name('code_error_steps', i)} = {abs(c - s):g}")
+        try:
+            runtime.print_run_seconds(d)
+        except runtime.RuntimeMissing as e:
+            raise MeasureError(str(e))
         return 0
     raise MeasureError("usage: steps.py count WAVES | steps.py post")
 

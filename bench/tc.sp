@@ -28,11 +28,15 @@ set num_threads=1
 save v(vdd) v(xana.xcore.ph14) v(xana.xcore.xring.vp)
 * largest step 1 ns: at 2 ns the period carried ~0.5% of numerical noise from run to run, as much as a
 * 1.5 C step; at 1 ns the local coefficients run smoothly (tc, tt)
+* KLU: the same figures as the default solver, the matrix work a third shorter
+option klu
+* the run ends after the sixth rise at the slowest ring of the crossings (~280 ns a period); against a 4 us
+* run, f within 0.03% and tc_min 0.3167 against 0.3170 %/C (tt, 2026-12-24)
 foreach t 0 10 20 30 40 50 60 70 80 90 100
   option temp=$t
-  tran 1n 4u
+  tran 1n 3.3u
   * the taps swing to the ring's rail, not to VDDA: time them at half the rail
-  meas tran vr avg v(xana.xcore.xring.vp) from=1.5u to=4u
+  meas tran vr avg v(xana.xcore.xring.vp) from=1.5u to=3.3u
   let vth = vr/2
   meas tran r2 when v(xana.xcore.ph14)=$&vth rise=1 td=1.5u
   meas tran r8 when v(xana.xcore.ph14)=$&vth rise=6 td=1.5u
@@ -40,5 +44,7 @@ foreach t 0 10 20 30 40 50 60 70 80 90 100
   echo "f_$t = $&f"
   destroy all
 end
+* the run's CPU time, for the table of bench costs (bench/runtime.py)
+rusage cputime
 .endc
 .end

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed once before design work (R1-R13), and the first cut on transistors was reviewed again
-(C1, C2 from a second reading, R14-R24 from the review of the first cut; R25 from the flow's first run). Each finding is listed with its
+(C1, C2 from a second reading, R14-R24 from the review of the first cut; R25 from the flow's first run). The
+built macro and the plan beyond the specification were reviewed once more (R26-R40). Each finding is listed with its
 failing case, its severity (O ordinary operation, L limits and crossings, B budgets), the fix or the reason
 for none, and the test or run that covers it with its result. "Schematic" means hand-written subcircuits with
 junction areas and wire estimates, "extracted" the drawn ring, restorers and latches extracted by signoff.
@@ -171,3 +172,95 @@ crossings), both of 2026-12-24, unless another run is named.
      - Not fixed: the code and valid registers hold while idle, and the kit's hd cells leak ~35 nW a
        flip-flop there. The specification reports the logic's leakage and binds only the analog half's.
      - flow.logic_leakage_na (goal, CI); the sum with pd's figure is in the README.
+   * - R26
+     - Matching sizes at today's current slow the start-up past the wake budget (attempt 1 of the reference
+       started in 3.3/4.8/6.6 us at tt/ss/ff).
+     - B
+     - Not built yet: the reference's current is to rise with its gate area and the ring to be fed from a
+       fraction of it, with bias_startup, t_start and wake_time rerun at every corner before layout.
+     - signoff/pending (reference_for_trim). bias_startup and wake_time hold the present reference (CI).
+   * - R27
+     - A longer R lowers I R (I R = 1/(2 beta R) at K = 4); a higher K at fixed R raises the current and
+       counter A's range at the ss/res-low crossing.
+     - B, O
+     - Not built yet: K and R raised together so the current holds, ring_tc at the ss/res-low crossing and
+       headroom at 1.62 V cold and hot checked.
+     - signoff/pending (reference_for_trim); make crossings' tc and bias rows when it is built.
+   * - R28
+     - A stopped clock in COUNT lands a code ~150 C high with valid = 1, err = 0; stopped in POWER or SETTLE
+       it leaves the analog half on.
+     - L
+     - Not built yet: a watchdog on VDD that needs no clk, and a floor on the code.
+     - signoff/pending (clock_watchdog).
+   * - R29
+     - The planned trim bench covered mismatch only, at 1.8 V and without noise.
+     - O
+     - The trim bench: each fixed-seed mismatch sample trimmed at 50 C, 1.8 V with its own k and read at 0-100 C
+       at 1.62, 1.8 and 1.98 V through the committed typical fit; rows for 1.8 V, for each supply end and with
+       the noise estimate added at trim and readout. The resistor corners are judged by make crossings.
+     - trim bench rows (CI); doc/mrt_trim.md.
+   * - R30
+     - The always-on domain would draw ~1.2 uA, not 0.7, with the free clock's switching counted.
+     - B
+     - Not built yet: fewer always-on bits, small clock buffers, the figure stated with the clock running.
+     - signoff/pending (two_domains).
+   * - R31
+     - Uneven fine steps come from the ring stage (pull-up with ~0.2 V of drive), not the restorers.
+     - O
+     - Not built yet: both sides starved or the stage sized for equal rise and fall, with a widest-step row.
+     - signoff/pending (even_fine_steps); phase.widest_step_ratio is printed (CI).
+   * - R32
+     - The noise estimate left out the poly resistor, which is noiseless in ngspice.
+     - O
+     - The noise bench adds the resistor's thermal noise as an explicit source; poly 1/f noise is not
+       modelled, and the row says so.
+     - code_noise (CI).
+   * - R33
+     - The model's agreement did not bound what the correction uses: at tt the model and the conversions
+       differed by 0.65% in span, ~1.8 C after a 50 C trim.
+     - O
+     - The agree bench compares D(T)/D(50 C) of the model and of the whole macro on transistors at 0, 35, 50
+       and 100 C, each mapped through the fit, in C. Most of the span difference was the conversion deck's own
+       2 ns step (doc/failures.md): the agree bench's conversions run at the block runs' 1 ns.
+     - model_ratio_agreement (CI).
+   * - R34
+     - The model placed every step before the ring's start offset at one instant, losing 30 steps once
+       2N f dt reached 30.
+     - L
+     - Steps before the offset are spread over the first dt at twice the rate; the code is unchanged.
+     - logic bench case "start offset of 28-62 steps" (17 conversions; 16 fail on the old model, 0 on the new);
+       logic_bench (CI).
+   * - R35
+     - The control's clock tree is all clkbuf_16 (~510 nA at ff).
+     - B
+     - Not built yet: small clock buffers in CTS_BUF_LIST with the two domains.
+     - signoff/pending (two_domains).
+   * - R36
+     - The ring's feed is drawn ~100 um from the device it mirrors; 1 mV of gradient is ~2 C.
+     - O
+     - Not built yet: one interdigitated pfet array in the reference, vp and its MIM carried to the ring.
+     - signoff/pending (mrt_bias_layout, reference_for_trim).
+   * - R37
+     - CI failed on a slow host (165 min, the supply bench past signoff's time-out).
+     - B
+     - The conversion stops once done is seen, KLU in every transient deck, block runs from the operating point,
+       the supply windows counted to the rail's settling and carried on by the settled period, the phase sweep
+       in one transient with fewer captures, every bench printing its CPU time, and the table of bench costs
+       from the CI run (README).
+     - CI's time print and the README's table of bench costs.
+   * - R38
+     - A locked goal named a figure that a models run never has.
+     - O
+     - The locked goal reads spec.logic_leakage, the own row; the 'tool:' row is gone from signoff/pending.
+     - signoff's goals check (CI).
+   * - R39
+     - The datasheet named its run by a folder of the machine that made it.
+     - O
+     - doc/datasheet.py names the run by command, commit and date.
+     - tests/test_datasheet.py (pass); doc/datasheet.md.
+   * - R40
+     - A user could not get a temperature.
+     - O
+     - model/code2temp.py applies k = C / D(50) and the committed fit; make conv prints its code's
+       temperature at the typical D(50); the datasheet gives k's format and the trim procedure.
+     - tests/test_code2temp.py (pass); make conv.

@@ -92,7 +92,7 @@ number "$vdd" || fail "no nominal voltage in $fast_lib"
 instances=$(sed -n 's/.*"finish__design__instance__count__stdcell": *\([0-9][0-9]*\).*/\1/p' "$logs/6_report.json")
 taps=$(sed -n 's/.*"finish__design__instance__count__class:tap_cell": *\([0-9][0-9]*\).*/\1/p' "$logs/6_report.json")
 number "$instances" && number "${taps:-none}" && echo "cells: $((instances - taps)) (taps and fillers left out)"
-echo "run time: $(($(date +%s) - start)) s"
+echo "run_s = $(($(date +%s) - start))"
 
 # FIGURES
 awk -v s="$setup" -v h="$hold" -v r="$((drc + antennas))" -v l="$leakage_w" -v v="$vdd" -v u="$unconstrained" 'BEGIN {

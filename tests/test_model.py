@@ -6,6 +6,7 @@ import unittest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import bench  # noqa: E402
+import code2temp  # noqa: E402
 from steps import MeasureError  # noqa: E402
 
 
@@ -62,7 +63,11 @@ class FitPoint(unittest.TestCase):
 
     def test_garbled_point_file_fails(self):
         with tempfile.TemporaryDirectory() as d:
-            open(os.path.join(d, "point_0"), "w").write("time v(pd)\n0 1.8\n1e-9 x\n")
+            names, cols = block_waves()
+            open(os.path.join(d, "ready_0"), "w").write("time v(pd) v(rdy)\n0 1.8 0\n1e-9 x 0\n")
+            with open(os.path.join(d, "ring_0"), "w") as f:
+                f.write("time v(ring_en) v(ta)\n")
+                f.writelines(f"{a:g} {b:g} {c:g}\n" for a, b, c in zip(cols[0], cols[3], cols[4]))
             with self.assertRaises(MeasureError):
                 bench.read_points("point 0 temp 0 vdd 1.8\n", d)
 
@@ -110,10 +115,11 @@ class Figures(unittest.TestCase):
     def test_fit_file(self):
         with tempfile.TemporaryDirectory() as d:
             p = os.path.join(d, "fit.txt")
-            open(p, "w").write(bench.fit_text([50.0, 300.0, -20.0], "tt"))
+            open(p, "w").write(bench.fit_text([50.0, 300.0, -20.0], "tt", 2543))
             c, a = bench.read_fit(p)
             self.assertEqual(c, 8192)
             self.assertEqual(a, [50.0, 300.0, -20.0])
+            self.assertEqual(code2temp.read_d50(p), 2543)
             open(p, "w").write("C = 8192\na1 = 3\n")
             with self.assertRaises(MeasureError):
                 bench.read_fit(p)

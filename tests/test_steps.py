@@ -97,12 +97,21 @@ class StepCount(unittest.TestCase):
         write(ring_waves(5e-9, 100e-9, 1103.5e-9, 1200e-9), self.path)
         for code, err in (("203", "3"), ("198", "2")):
             with open(os.path.join(self.dir, "run.log"), "w") as f:
-                f.write(f"some line\ncode = {code}\n")
+                f.write(f"some line\ncode = {code}\nTotal elapsed time (seconds) = 84.3 \n")
             out = subprocess.run([sys.executable, SCRIPT, "post"], capture_output=True, text=True,
                                  env=dict(os.environ, SIGNOFF_DIR=self.dir))
             self.assertEqual(out.returncode, 0, out.stderr)
             self.assertIn("steps = 200", out.stdout)
             self.assertIn(f"code_error_steps = {err}", out.stdout)
+            self.assertIn("run_s = 84.3", out.stdout)
+
+    def test_post_without_run_time_fails(self):
+        write(ring_waves(5e-9, 100e-9, 1103.5e-9, 1200e-9), self.path)
+        with open(os.path.join(self.dir, "run.log"), "w") as f:
+            f.write("code = 200\n")
+        out = subprocess.run([sys.executable, SCRIPT, "post"], capture_output=True, text=True,
+                             env=dict(os.environ, SIGNOFF_DIR=self.dir))
+        self.assertEqual(out.returncode, 1)
 
     def test_collapsed_domain_counts_nothing(self):
         # VDDA off until 50 ns, en and strobe carrying microvolt noise there: no window may start

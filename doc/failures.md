@@ -160,3 +160,54 @@ lengthened to 4 x 20.5 um, for deeper inversion at the same current. With its ow
 5.0 C at sf with res low. At low R the code at 50 C came out 34% above typical (3965 against 2966 at tt);
 the ring's feed nearing the end of its saturation when hot, as seen before at ss with low R, is the likely
 cause but was not checked in this run. Not adopted; cal_error_stretch stays missed (2.08 C at ff, res low) with three attempts.
+
+## 2026-12-24 (CI budget)
+
+**The conversion deck narrows the code's span by 0.5% at its 2 ns step.** At tt, 1.8 V the conv deck gives
+2285 at 0 C and 3279 at 100 C at its largest step of 2 ns, and 2275 and 3282 at 1 ns; the real-number model,
+from block runs at 1 ns, gives 2278 and 3291. Compared in the correction's terms (each set trimmed with its
+own D(50) and mapped through the fit) the model and the 2 ns conversions differ by 1.44 C at 0 C, the model
+and the 1 ns conversions by 0.30 C at most (agree bench at tt, `signoff sim ... agree --corner tt`, working
+tree of 2026-12-24). The rows on the raw code (function, resolution, model_agreement, mismatch_spread) are
+unaffected: they compare within one run, hold a bound with percents of margin, or compare samples at one
+temperature. Fix: the agree bench runs its conversions at 1 ns; conv keeps 2 ns, where it costs half.
+
+**The run time was the step limit, not the tolerances.** The conv deck's transient sat at its largest step
+of 2 ns almost everywhere (13109 time points in 23.5 us at tt); reltol 1e-3 against 3e-3 changed neither
+the points nor the code (2543), and a larger step moved the code (2531 at 3 ns, 2466 at 6 ns). Fix: what
+costs nothing in accuracy. KLU in every transient deck (the same code, the matrix work a third shorter),
+the conversion stopped once the host has seen done (~3.4 us of 23.5 us), the block runs started from the
+operating point instead of simulating the bias start-up again at 1 ns, and the tc deck stopped after its
+sixth rise at the slowest ring (3.3 us instead of 4 us): f within 0.03% and tc_min 0.3167 against
+0.3170 %/C at tt (tc bench, commit 66b80f0 against the working tree of 2026-12-24).
+
+**The supply bench passed the 30-minute time-out on a slow host.** Five whole 16.7 us windows at 1 ns took
+830 s of CPU here at tt (signoff sim ... supply --corner tt, commit 66b80f0). Fix: each run stops at 5.1 us.
+The steps of the first 4.5 us after the ring's start, which hold the rail's settling, are counted as before,
+and the period fitted to the steps from 2.5 us on carries the count to the window's end (bench/slopes.py).
+On the same runs' waveforms the whole windows counted 2567, 2544, 2520, 2493 and 2595 steps (c_per_mv
+0.01307), the new arithmetic gave 2567.26, 2544.64, 2521.08, 2493.34 and 2594.92 (0.01289), and the new
+deck reproduces those figures exactly in 191 s (tt, working tree of 2026-12-24). KLU moved the codes by up
+to 0.23 steps and saved ~12%, so this deck keeps the default solver.
+
+**The phase sweep's narrowest codes were under the planned capture spacing.** The codes come in pairs of
+unequal width, the even ones 0.25-0.45 of the mean and the odd ones 1.5-1.7 (phase bench, tt, 0 C, 1.98 V,
+245 captures). A golden-fraction sweep of ~120 captures leaves gaps of 0.35-0.55 of a mean code width
+between neighbouring captures once the measured period is 0.05% off, and the ring still settles by ~0.1%
+where the period is measured. A trial with 128 captures at a
+step of 0.2764 periods left gaps of 0.42, an 18% chance for each 0.25-wide code to be missed. Fix: four
+vernier lanes, a strobe every (1/4 + 1.3/640) of the period, 160 captures, whose 30% overlap between lanes
+holds the spacing to 0.25 for a period error up to 0.19%. One transient halts at 3.2 us to measure the
+period and sets the strobe before it resumes, where two runs were needed. At tt, 0 C, 1.98 V the old sweep
+gave missing_codes 0, order_errors 0 and widest_step_ratio 1.71 (widest capture gap 0.22) in 304 s, the new
+one 0, 0 and 1.74 (gap 0.25) in 116 s with KLU. Without KLU it gave 0, 0 and 1.80 (gap 0.26) in 179 s: the
+ring's phase drifts by round-off, and widest_step_ratio is resolved only to the capture spacing.
+
+**The noise estimate left out the reference's resistor.** The kit's res_high_po is a behavioural resistor
+and makes no noise in .noise, so code_noise was a lower bound. Fix: the noise bench adds the string's
+thermal noise as a current 4kT/R across it (a plain resistor of the string's value, taken from a replica of
+its segments, shorted by a 0 V source whose current a unit current-controlled source copies into the
+string). Poly 1/f noise is not modelled. At tt the feed's noise over the window rose from 380.6 to 389.7 ppm
+and code_noise from 0.0931 to 0.0954 C rms. By hand, 4kT/R at 27 C and 61.56 kohm over the 16 us window is
+44.6 ppm of the 2.06 uA feed, which reaches the feed times 1 in weak and 2 in strong inversion of the K
+side; 83.8 ppm added in quadrature is a gain of 1.88 (noise bench, tt, working tree of 2026-12-24).

@@ -15,10 +15,14 @@ bilinear interpolation, when pd falls:
 | t_ready(T, VDD) | pd falling to rdy rising, through the header, reference and ready detector |
 
 - rdy rises t_ready after pd falls and is held at 0 while pd = 1 (isolation cells).
-- From ring_en's rise at t_en, step j falls at t_en + (j - 2N f dt) / (2N f), never before t_en, and flips
+- From ring_en's rise at t_en, step j falls at t_en + max(j / 2, j - 2N f dt) / (2N f) and flips
   normalised tap (j - 1) mod 15. ta and tb are tap 14 and its inverse.
+- For dt > 0 the 2N f dt steps that the offset puts before t_en are made at twice the ring's rate over the
+  first dt after t_en, where they meet the ring's own line. Every step keeps its own instant, so the counters
+  see each ring period even when the offset reaches one period or more (2N f dt >= 30). For dt <= 0 the steps
+  keep to the ring's line, which starts |dt| after t_en.
 - The latches take the taps at strobe's rise, which comes Tw = 64 clk periods (16 us) after ring_en. The raw
-  code is then floor(2N f (Tw + dt)), saturated by the control.
+  code is then floor(2N f (Tw + dt)) for any dt shorter than Tw, saturated by the control.
 - The wake time is the request's synchronisation (three clk edges), t_ready rounded up to whole clk periods,
   and 72 periods (the rdy synchroniser, SETTLE, the window and DECODE).
 
@@ -27,10 +31,17 @@ Each step is placed at its own absolute time, so the 1 ps time precision does no
 ## Parameters from block runs
 bench/blocks.sp runs the analog half on transistors at the corner: header, reference, ready detector and the
 core (drawn leaves, extracted) with the isolation cells and the kit buffers that carry pd and ring_en. The
-control is not simulated. At each point a first run with the ring held finds t_ready, and a second starts
-the ring where the control would (6 clk periods after the clk edge that follows rdy) and runs 2.5 us of it.
-model/bench.py fits the rising edges of ta after the first 1 us: f is the slope and dt the intercept,
-since the k-th rise is step 2N k.
+control is not simulated. At each point a first run, pd released at 0.25 us with the ring held (10 ns
+steps), finds t_ready. A second starts awake from the operating point, with the reference settled as SETTLE
+leaves it and the ring held, starts the ring at 50 ns and runs 2.5 us of it. model/bench.py fits the rising
+edges of ta after the first 1 us: f is the slope and dt the intercept, since the k-th rise is step 2N k.
+
+The second run used to start from power-down and start the ring where the control would (6 clk periods
+after the clk edge that follows rdy), which simulated the bias start-up again at 1 ns steps. Started from
+the operating point it costs under half. At tt, 1.8 V, 0-100 C in 25 C steps the two methods give f within
+0.01-0.04% (0.10% at 25 C, within the 0.02-0.11% that the step size alone moves it), dt within 4 ns
+(7 ns at 100 C, 1.4 steps) and t_ready within 5 ns (cal bench at tt, `signoff sim ... cal --corner tt`,
+commit 66b80f0 against the working tree of 2026-12-24).
 
 - Largest step 1 ns, default tolerances. At 0.5 ns the frequency moves by 0.02-0.11% (block runs at tt,
   1.8 V, 0/50/100 C with both steps, outside CI, 2026-12-24).
@@ -43,7 +54,8 @@ At tt (model bench in the clean-clone CI run of 2026-12-24), f runs from 4.71 MH
 to fall. t_ready is 0.40-0.70 us.
 
 ## One-point ratio correction
-Each instance stores its code at 50 C, D(50), as the factor k = C / D(50). A code D then reads
+The host keeps, for each instance, its code at 50 C, D(50), as the factor k = C / D(50). The macro stores no
+trim. A code D then reads
 
     u = k D / C - 1 = D / D(50) - 1
     T = a0 + a1 u + a2 u^2
@@ -52,6 +64,11 @@ with C = 8192 and the coefficients in model/fit.txt. The fit is made at tt, 1.8 
 0-100 C in 5 C steps, by the cal bench (`make fit`); signoff's rebuilt check compares it on every run with
 the fit of that run. A second order leaves 0.09 C at tt (cal bench, CI run of 2026-12-24); on the same codes a first order
 leaves 0.17 C and a third 0.08 C (outside CI), so the second is used.
+
+model/fit.txt also holds d50, the typical instance's D(50) from the same cal run: 2781 (model at tt, 1.8 V,
+`make fit` on the working tree of 2026-12-24). model/code2temp.py holds the correction once. The model and
+cal benches import it, `python3 model/code2temp.py --d50 D50 CODE ...` reads codes for a host, and `make conv`
+reads its conversions with the typical d50. The datasheet gives k's format and the trim procedure.
 
 The correction removes the instance's gain but not a change of the coefficient's shape. What remains is
 the difference between the corner's normalised curve and typical's: ss reads high at 0 C, ff low at 0 C
