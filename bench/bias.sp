@@ -216,6 +216,6 @@ echo "rdy_false_max_v = $&rdy_false_max_v"
 echo "rdy_trip_ratio = $&rdy_trip_ratio"
 echo "rdy_ok = $&rdy_ok"
 * the run's CPU time, for the table of bench costs (bench/runtime.py)
-rusage cputime
+rusage totalcputime
 .endc
 .end

@@ -93,6 +93,6 @@ let done = v(done)
 let i_ana = i(vana)
 wrdata seq.txt pd vdda rdy en strobe done i_ana
 * the run's CPU time, for the table of bench costs (bench/runtime.py)
-rusage cputime
+rusage totalcputime
 .endc
 .end

@@ -317,6 +317,6 @@ echo "restorer_rise_ns = $&rdel_rise_ns"
 echo "restorer_fall_ns = $&rdel_fall_ns"
 echo "hold_ok = $&hold_ok"
 * the run's CPU time, for the table of bench costs (bench/runtime.py)
-rusage cputime
+rusage totalcputime
 .endc
 .end

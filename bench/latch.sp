@@ -115,6 +115,6 @@ end
 echo "latch_ok = $&latch_ok"
 echo "pulse_ns = $&pulse_ns"
 * the run's CPU time, for the table of bench costs (bench/runtime.py)
-rusage cputime
+rusage totalcputime
 .endc
 .end

@@ -41,6 +41,6 @@ let vdda_op_mv = v(xana.vdda)*1000
 echo "i_pd_na = $&i_pd_na"
 echo "vdda_op_mv = $&vdda_op_mv"
 * the run's CPU time, for the table of bench costs (bench/runtime.py)
-rusage cputime
+rusage totalcputime
 .endc
 .end

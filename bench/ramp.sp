@@ -60,6 +60,6 @@ echo "t_pd_done_us = $&t_pd_done_us"
 echo "valid = $&valid_end"
 echo "err = $&err_end"
 * the run's CPU time, for the table of bench costs (bench/runtime.py)
-rusage cputime
+rusage totalcputime
 .endc
 .end

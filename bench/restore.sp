@@ -88,6 +88,6 @@ echo "restorer_rise_ns = $&restorer_rise_ns"
 echo "restorer_fall_ns = $&restorer_fall_ns"
 echo "v_ring_v = $&v_ring_v"
 * the run's CPU time, for the table of bench costs (bench/runtime.py)
-rusage cputime
+rusage totalcputime
 .endc
 .end

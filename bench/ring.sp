@@ -68,6 +68,6 @@ echo "f_mhz = $&f_mhz"
 echo "v_ring_v = $&v_ring_v"
 echo "i_ring_ua = $&i_ring_ua"
 * the run's CPU time, for the table of bench costs (bench/runtime.py)
-rusage cputime
+rusage totalcputime
 .endc
 .end

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """A bench run's CPU time, for the table of bench costs.
 
-Each deck ends with `rusage cputime`, which ngspice prints as "Total elapsed time (seconds) = X" (the process's
+Each deck ends with `rusage totalcputime`, which ngspice prints as "Total elapsed time (seconds) = X" (the process's
 CPU time so far, in spite of its label). The last such line of the run's log is the run's cost.
 
   runtime.py post      reads $SIGNOFF_DIR/run.log and prints run_s = X
@@ -20,10 +20,10 @@ class RuntimeMissing(Exception):
 
 
 def cpu_seconds(log_text):
-    """CPU seconds of the run from its log (the last rusage cputime line)."""
+    """CPU seconds of the run from its log (the last rusage totalcputime line)."""
     found = LINE.findall(log_text)
     if not found:
-        raise RuntimeMissing("no 'Total elapsed time (seconds) = X' line (rusage cputime) in the log")
+        raise RuntimeMissing("no 'Total elapsed time (seconds) = X' line (rusage totalcputime) in the log")
     try:
         value = float(found[-1])
     except ValueError:

@@ -6,7 +6,8 @@ The deck prints raw figures into run.log; this script reads them and prints the 
   slopes.py tc [LOG]       reads f_0, f_10, ... f_100 (Hz, any 10 C steps from 0 to 100 C) and prints
                            tc_min_pct_per_c and tc_max_pct_per_c, the smallest and largest local
                            coefficient 100 (ln f2 - ln f1)/(T2 - T1) over neighbouring temperatures
-                           (a positive minimum also shows f monotonic), f0_mhz, f100_mhz
+                           (a positive minimum also shows f monotonic), f0_mhz, f100_mhz and the run's CPU
+                           time run_s (bench/runtime.py)
   slopes.py supply [DIR]   estimates the code of one conversion window (T_WINDOW from the ring's start) in
                            each of DIR/waves_v162.txt, waves_v180.txt, waves_v198.txt (27 C) and waves_t22.txt,
                            waves_t32.txt (1.8 V), prints them as code_v162 ... code_t32, then dcode_dmv (the
@@ -189,7 +190,12 @@ def main(argv):
         except runtime.RuntimeMissing as e:
             raise MeasureError(str(e))
     else:
-        res = tc(read(path))
+        text = read(path)
+        res = tc(text)
+        try:
+            res["run_s"] = runtime.cpu_seconds(text)
+        except runtime.RuntimeMissing as e:
+            raise MeasureError(str(e))
     for k, v in res.items():
         print(f"{k} = {v:.6g}")
     return 0

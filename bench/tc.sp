@@ -45,6 +45,6 @@ foreach t 0 10 20 30 40 50 60 70 80 90 100
   destroy all
 end
 * the run's CPU time, for the table of bench costs (bench/runtime.py)
-rusage cputime
+rusage totalcputime
 .endc
 .end

@@ -60,6 +60,6 @@ foreach t 50 0 25 75 100
   end
 end
 * the run's CPU time, for the table of bench costs (bench/runtime.py)
-rusage cputime
+rusage totalcputime
 .endc
 .end

@@ -87,6 +87,19 @@ class Tc(unittest.TestCase):
         with self.assertRaises(slopes.MeasureError):
             slopes.tc(text)
 
+    def test_cli_prints_run_time(self):
+        path = os.path.join(tempfile.mkdtemp(), "run.log")
+        with open(path, "w") as f:
+            f.write(tc_log([0.40] * 10))
+        out = subprocess.run([sys.executable, SCRIPT, "tc", path], capture_output=True, text=True)
+        self.assertEqual(out.returncode, 1)
+        with open(path, "a") as f:
+            f.write("Total elapsed time (seconds) = 95.5 \n")
+        out = subprocess.run([sys.executable, SCRIPT, "tc", path], capture_output=True, text=True)
+        self.assertEqual(out.returncode, 0, out.stderr)
+        self.assertIn("tc_min_pct_per_c = 0.4\n", out.stdout)
+        self.assertIn("run_s = 95.5", out.stdout)
+
 
 def sup_codes(v162, v180, v198, t22, t32):
     return {"code_v162": v162, "code_v180": v180, "code_v198": v198, "code_t22": t22, "code_t32": t32}

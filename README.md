@@ -92,9 +92,10 @@ comes, the ring runs 64 clock periods, the strobe latches the taps and done mark
 
 ## Use
 
-    make conv     the main job: one conversion of the whole macro at typical (signoff sim ... conv --corner tt)
+    make conv     the main job: one conversion of the whole macro at typical (tt, 1.8 V, 27 C), its code
+                  read as a temperature at the typical D(50) (model/code2temp.py)
     make test     the tests, what CI runs (.ci/run): the measurement scripts' and the control's short tests,
-                  then `signoff run` on every configuration in signoff/
+                  then `signoff run` on every configuration in signoff/, and the table of bench costs
     make plot     doc/conv_tt.png from a fresh conversion at typical
     make bench B=NAME C=CORNER    one bench at one corner while designing
     make layout   the drawn ring, restorers and latches (build/layout/, never committed)
@@ -103,6 +104,8 @@ comes, the ring runs 64 clock periods, the strobe latches the taps and done mark
     make fit      model/fit.txt, the one-point correction's typical fit, from the cal bench at tt
     make datasheet [RUN=build/signoff/mamringtherm]   doc/datasheet.md and its curves from a signoff run
     sh flow/run.sh     the control through the kit's stock OpenROAD flow alone (build/flow)
+    python3 model/code2temp.py --d50 D50 CODE ...   a host's reading: the temperature of each code for a part
+                  whose code at 50 C is D50
 
 `signoff` is the project's sign-off tool and the project needs it (with ngspice 45 and its Icarus bridge,
 Icarus Verilog, Magic, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Python 3 and the SKY130
@@ -126,14 +129,16 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is on the pend
   mrt_restore, mrt_latch; levels above: mrt_core, mrt_analog).
 - layout/: one Magic script a drawn leaf (mrt_ring, mrt_restore, mrt_latch) and plot.py for the picture.
 - rtl/: the conversion control; bench/mrt_ctrl_io.spice: its co-simulation harness for ngspice.
-- model/: the real-number model (mrt_model.sv around the control, mrt_analog_model.sv), the model and cal
-  benches (bench.py, with bench/blocks.sp for the block runs) and the correction's fit (fit.txt, made by
-  `make fit`). doc/mrt_model.md has its equations.
+- model/: the real-number model (mrt_model.sv around the control, mrt_analog_model.sv), the model, agree
+  and cal benches (bench.py, with bench/blocks.sp for the block runs), the correction's fit (fit.txt, made by
+  `make fit`) and code2temp.py, which applies it. doc/mrt_model.md has its equations, doc/mrt_trim.md the
+  trim bench.
 - flow/: the control's OpenROAD flow script, its configuration and constraints.
-- bench/: plain ngspice decks (conv, ramp, pd, tc, supply, bias, phase, rewake, noise, blocks, and the
-  leaves' own ring, restore, latch, core); steps.py (the step count on the ring's own waveform), slopes.py
-  (tc and supply slopes), phase.py (the phase sweep) and noise.py (the code's noise), with their tests in
-  tests/; the logic bench (logic_tb.sv, logic.sh) and the reset test (reset_tb.sv, reset.sh).
+- bench/: plain ngspice decks (conv, ramp, pd, tc, supply, bias, phase, rewake, noise, trim, blocks, and
+  the leaves' own ring, restore, latch, core); steps.py (the step count on the ring's own waveform),
+  slopes.py (tc and supply slopes), phase.py (the phase sweep), noise.py (the code's noise), trim.py (the
+  trimmed error of each part), runtime.py (each run's CPU time) and costs.py (the table of bench costs), with
+  their tests in tests/; the logic bench (logic_tb.sv, logic.sh) and the reset test (reset_tb.sv, reset.sh).
 - crossings/: the crossing corners (outside CI) and table.py, which makes the crossings table.
 - signoff/: the macro's configuration (mamringtherm.toml), an unchanged copy of the locked limits, the
   drawn leaves' configurations, the reference's and the correction's configurations at the crossings of

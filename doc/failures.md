@@ -201,7 +201,9 @@ holds the spacing to 0.25 for a period error up to 0.19%. One transient halts at
 period and sets the strobe before it resumes, where two runs were needed. At tt, 0 C, 1.98 V the old sweep
 gave missing_codes 0, order_errors 0 and widest_step_ratio 1.71 (widest capture gap 0.22) in 304 s, the new
 one 0, 0 and 1.74 (gap 0.25) in 116 s with KLU. Without KLU it gave 0, 0 and 1.80 (gap 0.26) in 179 s: the
-ring's phase drifts by round-off, and widest_step_ratio is resolved only to the capture spacing.
+ring's phase drifts by round-off, and widest_step_ratio is resolved only to the capture spacing. At all ten
+points of the rows (five corners, 0 C, 1.62 and 1.98 V) the new sweep gave 0 missing codes and 0 order
+errors, widest_step_ratio 1.54-1.85, gaps 0.24-0.29 and 94-142 s a run (working tree of 2026-12-24).
 
 **The noise estimate left out the reference's resistor.** The kit's res_high_po is a behavioural resistor
 and makes no noise in .noise, so code_noise was a lower bound. Fix: the noise bench adds the string's
@@ -210,4 +212,5 @@ its segments, shorted by a 0 V source whose current a unit current-controlled so
 string). Poly 1/f noise is not modelled. At tt the feed's noise over the window rose from 380.6 to 389.7 ppm
 and code_noise from 0.0931 to 0.0954 C rms. By hand, 4kT/R at 27 C and 61.56 kohm over the 16 us window is
 44.6 ppm of the 2.06 uA feed, which reaches the feed times 1 in weak and 2 in strong inversion of the K
-side; 83.8 ppm added in quadrature is a gain of 1.88 (noise bench, tt, working tree of 2026-12-24).
+side; 83.8 ppm added in quadrature is a gain of 1.88 (noise bench, tt, working tree of 2026-12-24). The
+code and its slope from the ring runs moved by under 0.1%, by round-off.
