@@ -52,6 +52,8 @@ SHORT = {
     "logic_leakage": "idle leakage of the control, flow's fast corner",
 }
 TRIM_ROWS = ["trim_error", "trim_error_supply_low", "trim_error_supply_high", "trim_error_noise"]
+TRIM_READING = {"trim_error": "1.8 V", "trim_error_supply_low": "1.62 V", "trim_error_supply_high": "1.98 V",
+                "trim_error_noise": "1.8 V, code noise at trim and reading"}
 K_INT_BITS = 3      # k < 8, so any D(50) above 1024
 K_FRAC_BITS = 13    # with C = 2^13, k_q = round(2^26 / D(50))
 T_TRIM = 50
@@ -792,17 +794,32 @@ def d50_text(r, c):
     return text
 
 
+def trim_worst(r, name):
+    """(largest |mean -+ 3 sigma|, its temperature, its row, any row missed) over the rows NAME_<T>c, or None."""
+    found = []
+    for row_name, row in r.by_name.items():
+        m = re.fullmatch(re.escape(name) + r"_(\d+)c", row_name)
+        if m and row.points:
+            found += [(abs(v), int(m.group(1)), row) for _, v, _ in row.points]
+    if not found:
+        return None
+    worst, temp, row = max(found, key=lambda x: x[0])
+    return worst, temp, row, any("missed" in x.status for _, _, x in found)
+
+
 def trim_rows_table(r):
-    out = ["| row | conditions | worst | unit | limit | status |", "|---|---|---|---|---|---|"]
+    """One line a kind of trim row: the rows NAME_<T>c hold the error at T (mean -+ 3 sigma over the samples),
+    so the line gives the largest magnitude over them and its temperature."""
+    out = ["| rows | reading | worst over temperature, \\|mean\\| + 3 sigma | at | unit | limit | status |",
+           "|---|---|---|---|---|---|---|"]
     for name in TRIM_ROWS:
-        row = r.by_name.get(name)
-        if row is None or not row.points:
-            out.append(f"| `{name}` | - | not in this run | - | - | - |")
+        got = trim_worst(r, name)
+        if got is None:
+            out.append(f"| `{name}_*` | - | not in this run | - | - | - | - |")
             continue
-        got = [v for _, v, _ in row.points]
-        worst = min(got) if row.limit.startswith("at least") else max(got)
-        status = row.status.replace(" on the schematic", "") + (" (stretch)" if row.stretch else "")
-        out.append(f"| `{name}` | {conditions_text(row, r.corners)} | {fmt(worst)} | {row.unit} | "
+        worst, temp, row, missed = got
+        status = ("missed" if missed else "met") + (" (stretch)" if row.stretch else "")
+        out.append(f"| `{name}_*` | {TRIM_READING[name]} | {fmt(worst)} | {temp} C | {row.unit} | "
                    f"{limit_text(row.limit, row.unit)} | {status} |")
     return out
 
@@ -854,8 +871,17 @@ def section_trim(r):
             "fit alone: the code ratio D(T) / D(51 C) is read through the fit and compared with "
             "D(T) / D(50 C).\n",
             "### Error after the trim\n",
-            "The trim bench's rows give the error that remains after this trim.\n",
-            *trim_rows_table(r), ""]
+            "The trim bench's rows give the error that remains after this trim: each of 16 fixed-seed mismatch "
+            "parts at tt is trimmed at 50 C and 1.8 V and read at 0-100 C in 25 C steps, on transistors "
+            "(doc/mrt_trim.md).\n",
+            *trim_rows_table(r), "",
+            "Stated as the field states it, the accuracy is the 1.8 V line: "
+            + (f"+-{trim_worst(r, 'trim_error')[0]:.1f} C" if trim_worst(r, "trim_error") else "not in this run")
+            + " (3 sigma, 16 samples, tt, 1.8 V, one-point trim at 50 C). The supply lines are "
+            "apart: a host that trims and reads at one supply does not see them. The resistor corner is apart "
+            "too: a systematic one-point residual of the curve's shape, 1.7-2.7 C at the device corners with "
+            "low or high poly resistance (tc bench, make crossings; doc/crossings.md), which this bench, "
+            "at nominal poly, does not include.\n"]
     return out
 
 
@@ -873,11 +899,13 @@ def section_resolution(r):
         return out + ["The code's noise is not measured in this run, which has no noise bench "
                       "(bench/noise.sp).\n"]
     out += ["The code's noise is an estimate. The noise bench takes the .noise spectrum of the ring's feed "
-            "current (the unit copy of pb, with the reference's own noise) from 1 Hz to 1 GHz and weights it "
+            "current (the unit copy of pb, with the reference's transistors' noise and the thermal noise of its "
+            "poly resistor, which the bench adds because the kit's resistor is noiseless in ngspice) from 1 Hz to "
+            "1 GHz and weights it "
             "by the window's filter |sin(pi f Tw)/(pi f Tw)|^2, because the count averages the frequency over "
             "the window. It assumes the ring's frequency proportional to its feed current, and takes the "
-            "code and its slope from the ring run 5 C either side of the corner. The ring's own jitter is "
-            "not included.\n",
+            "code and its slope from the ring run 5 C either side of the corner. The ring's own jitter and "
+            "the poly resistor's 1/f noise are not included.\n",
             "| corner | feed noise (ppm rms) | below 1 kHz (% of variance) | code | steps per C | "
             "code noise (steps rms) | (C rms) |",
             "|---|---|---|---|---|---|---|"]

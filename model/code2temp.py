@@ -69,7 +69,7 @@ def conv_runs(folder):
     out = []
     for run in sorted(glob.glob(os.path.join(folder, "spec", "conv", "*", ""))):
         title = read_text(os.path.join(run, "run.sp")).split("\n", 1)[0]
-        at = re.match(r"\* run at \w+, (\S+) V, (\S+) C\s*$", title)
+        at = re.match(r"\* run at \w+, (\S+) V, (\S+) C(?:, [^,]+)*\s*$", title)
         codes = re.findall(r"^code = (\d+)\s*$", read_text(os.path.join(run, "run.log")), re.M)
         if not at or len(codes) != 1:
             raise FitError(f"{run}: expected a '* run at CORNER, V V, T C' title and one 'code = N' line")
@@ -101,10 +101,11 @@ def main(argv):
         print(f"code {d} -> {temperature(d, k, c, coeffs):.2f} C")
     if runs:
         temps = ", ".join(sorted({f"{t:g}" for _, t, _ in runs}))
-        print(f"{len(runs)} conversions at {temps} C and {', '.join(f'{v:g}' for v, _, _ in runs)} V, "
+        volts = ", ".join(f"{v:g}" for v in sorted({v for v, _, _ in runs}))
+        print(f"{len(runs)} conversions at {temps} C and {volts} V, "
               f"read with D(50) = {d50}" + (" (the typical instance's, from the fit)" if args.d50 is None else ""))
-        for v, _, d in runs:
-            print(f"code {d} at {v:g} volts -> {temperature(d, k, c, coeffs):.2f} C")
+        for v, t, d in runs:
+            print(f"code {d} at {v:g} volts, {t:g} C -> {temperature(d, k, c, coeffs):.2f} C")
     return 0
 
 

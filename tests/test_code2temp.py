@@ -84,8 +84,13 @@ class ConvRuns(unittest.TestCase):
             lines = r.stdout.splitlines()
             self.assertIn("1.8, 1.98 V", lines[0])
             self.assertIn("D(50) = 2500", lines[0])
-            self.assertEqual(lines[1:], [f"code 2750 at 1.8 volts -> {T_2750:.2f} C",
-                                         f"code 2250 at 1.98 volts -> {T_2250:.2f} C"])
+            self.assertEqual(lines[1:], [f"code 2750 at 1.8 volts, 27 C -> {T_2750:.2f} C",
+                                         f"code 2250 at 1.98 volts, 27 C -> {T_2250:.2f} C"])
+
+    def test_run_title_with_passive_corners(self):
+        with tempfile.TemporaryDirectory() as top:
+            conv_run(top, "ff_temp_0", "* run at ff, 1.98 V, 0 C, res low, cap low", "code = 2765\n")
+            self.assertEqual(code2temp.conv_runs(top), [(1.98, 0.0, 2765)])
 
     def test_run_without_code_fails(self):
         with tempfile.TemporaryDirectory() as top:

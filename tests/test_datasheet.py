@@ -127,17 +127,21 @@ class FakeRun(unittest.TestCase):
         self.assertIn("- Supply 1.8 V.", text)
         self.assertIn("clk 4 MHz from the same clock source", text)
         for name in datasheet.TRIM_ROWS:
-            self.assertIn(f"| `{name}` | - | not in this run |", text)
+            self.assertIn(f"| `{name}_*` | - | not in this run |", text)
         self.assertNotRegex(text, r"`trim_error\w*` \| [^|]* \| 0 \|")
 
     def test_trim_rows_when_present(self):
         r = datasheet.Run(self.top, None, "2026-12-24", "0123abcd", "`make test`")
-        row = datasheet.Row("trim_error", "error after the trim", "at most 1", "C", "met", False, "trim")
-        row.points = [("tt temp=0", 0.31, "schematic"), ("tt temp=100", 0.52, "schematic")]
-        r.by_name["trim_error"] = row
+        for temp, low, high, status in ((0, -1.83, 1.99, "missed"), (100, -2.47, 1.71, "missed"),
+                                        (25, -0.91, 0.97, "met")):
+            row = datasheet.Row(f"trim_error_{temp}c", "error after the trim", "at least -1, at most 1", "C",
+                                status, True, "trim")
+            row.points = [("tt, 3sigma of 16 samples", low, "schematic"), ("tt, 3sigma of 16 samples", high, "schematic")]
+            r.by_name[row.name] = row
         text = "\n".join(datasheet.section_trim(r))
-        self.assertIn("| `trim_error` | tt, 0/100 C | 0.52 | C | <= 1 C | met |", text)
-        self.assertIn("| `trim_error_noise` | - | not in this run |", text)
+        self.assertIn("| `trim_error_*` | 1.8 V | 2.47 | 100 C | C |", text)
+        self.assertIn("| missed (stretch) |", text)
+        self.assertIn("| `trim_error_noise_*` | - | not in this run |", text)
 
     def test_crossings_widen_the_range(self):
         crossings = os.path.join(self.folder.name, "crossings")
