@@ -171,7 +171,7 @@ crossings), both of 2026-12-24, unless another run is named.
      - B
      - Not fixed: the code and valid registers hold while idle, and the kit's hd cells leak ~35 nW a
        flip-flop there. The specification reports the logic's leakage and binds only the analog half's.
-     - flow.logic_leakage_na (goal, CI); the sum with pd's figure is in the README.
+     - logic_leakage, read by the locked goal (CI: 3738.5 nA); the sum with pd's figure is in the README.
    * - R26
      - Matching sizes at today's current slow the start-up past the wake budget (attempt 1 of the reference
        started in 3.3/4.8/6.6 us at tt/ss/ff).
@@ -198,7 +198,9 @@ crossings), both of 2026-12-24, unless another run is named.
      - The trim bench: each fixed-seed mismatch sample trimmed at 50 C, 1.8 V with its own k and read at 0-100 C
        at 1.62, 1.8 and 1.98 V through the committed typical fit; rows for 1.8 V, for each supply end and with
        the noise estimate added at trim and readout. The resistor corners are judged by make crossings.
-     - trim bench rows (CI); doc/mrt_trim.md.
+     - trim bench (CI, 16 parts at tt): \|mean\| + 3 sigma 2.47 C at 1.8 V (100 C), 4.04 / 4.39 C read at
+       1.62 / 1.98 V, 2.44 C with noise; aim 1 C missed (signoff/pending). Resistor corners: 1.68-2.74 C
+       (make crossings, doc/crossings.md); doc/mrt_trim.md.
    * - R30
      - The always-on domain would draw ~1.2 uA, not 0.7, with the free clock's switching counted.
      - B
@@ -214,7 +216,8 @@ crossings), both of 2026-12-24, unless another run is named.
      - O
      - The noise bench adds the resistor's thermal noise as an explicit source; poly 1/f noise is not
        modelled, and the row says so.
-     - code_noise (CI).
+     - code_noise (CI): 0.095-0.100 C rms, against 0.093-0.098 C without the resistor; +2.5% at tt, as 4kT/R
+       estimated by hand (44.6 ppm of the feed, taken to the feed ~1.9 times).
    * - R33
      - The model's agreement did not bound what the correction uses: at tt the model and the conversions
        differed by 0.65% in span, ~1.8 C after a 50 C trim.
@@ -222,14 +225,14 @@ crossings), both of 2026-12-24, unless another run is named.
      - The agree bench compares D(T)/D(50 C) of the model and of the whole macro on transistors at 0, 35, 50
        and 100 C, each mapped through the fit, in C. Most of the span difference was the conversion deck's own
        2 ns step (doc/failures.md): the agree bench's conversions run at the block runs' 1 ns.
-     - model_ratio_agreement (CI).
+     - model_ratio_agreement (CI): 0.30 C at tt (1.44 C against the conversions at 2 ns).
    * - R34
      - The model placed every step before the ring's start offset at one instant, losing 30 steps once
        2N f dt reached 30.
      - L
      - Steps before the offset are spread over the first dt at twice the rate; the code is unchanged.
      - logic bench case "start offset of 28-62 steps" (17 conversions; 16 fail on the old model, 0 on the new);
-       logic_bench (CI).
+       logic_bench (CI): 0 failures of 4726 checks.
    * - R35
      - The control's clock tree is all clkbuf_16 (~510 nA at ff).
      - B
@@ -247,12 +250,13 @@ crossings), both of 2026-12-24, unless another run is named.
        the supply windows counted to the rail's settling and carried on by the settled period, the phase sweep
        in one transient with fewer captures, every bench printing its CPU time, and the table of bench costs
        from the CI run (README).
-     - CI's time print and the README's table of bench costs.
+     - CI: make test 2661 s (44 min on 8 cores, 350 core-minutes, against 53 min before), every
+       configuration SIGNOFF PASS; the 30-minute aim is missed (signoff/pending, ci_budget). README, bench costs.
    * - R38
      - A locked goal named a figure that a models run never has.
      - O
      - The locked goal reads spec.logic_leakage, the own row; the 'tool:' row is gone from signoff/pending.
-     - signoff's goals check (CI).
+     - signoff's goals check (CI): spec.logic_leakage read, 3738.5 nA, no bound.
    * - R39
      - The datasheet named its run by a folder of the machine that made it.
      - O

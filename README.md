@@ -44,14 +44,14 @@ through d_cosim (Icarus), its outputs driving kit cells on VDD (bench/mrt_ctrl_i
 | ring_tc, smallest local TC over 0-100 C | >= 0.25 %/C | 0.297 %/C (ss, 1.62 V) | met |
 | resolution, steps per window at 0 C, 1.62 and 1.98 V | >= 1600 | 1927 (ss, 1.98 V) | met |
 | supply_sensitivity at 27 C, from counted windows | <= 0.4 C/mV | 0.015 C/mV (sf) | met |
-| cal_error after the one-point correction at 50 C, 1.8 V (model) | <= 5 C | 2.08 C (ff) | met |
-| model_agreement, model against transistors at 0 and 100 C | <= 1 % | 0.46 % (fs) | met |
+| cal_error after the one-point correction at 50 C, 1.8 V (model) | <= 5 C | 2.09 C (ff) | met |
+| model_agreement, model against transistors at 0 and 100 C | <= 1 % | 0.44 % (ff) | met |
 | bias_startup | >= 1 | 1 at every corner | met |
-| logic_bench, failed checks around the model (4658 checks) | 0 | 0 | met |
+| logic_bench, failed checks around the model (4726 checks) | 0 | 0 | met |
 | logic_reset, unknown outputs after reset, RTL and netlist | 0 | 0 | met |
 | flow_setup_slack / flow_hold_slack, slow and fast corners, 5% derate | >= 0 ns | 17.9 ns / 0.193 ns | met |
 | flow_violations, routing and antenna | 0 | 0 | met |
-| cal_error_stretch (stretch) | <= 2 C | 2.08 C (ff, res low) | missed (stretch) |
+| cal_error_stretch (stretch) | <= 2 C | 2.09 C (ff, res low) | missed (stretch) |
 | mismatch_spread (stretch), 30 samples at 27 C | <= 2 % | 2.43 % | missed (stretch) |
 | function_ss_hot (own row): ss, 100 C, 1.98 V, where the taps swing farthest below VDDA | <= 2 steps | 0 | met |
 | ready_stuck (own row): rdy with the start-up branch cut | <= 0.3 V | 14 uV (ff) | met |
@@ -59,22 +59,46 @@ through d_cosim (Icarus), its outputs driving kit cells on VDD (bench/mrt_ctrl_i
 | phase_sweep, phase_order (own rows): every phase code, in order, strobe swept at 0 C | 0 / 0 | 0 / 0 at every corner and supply end | met |
 | rewake_repeat / rewake_function (own rows): kept request | <= 0.25 % / <= 2 steps | 0 % / 0 steps (tt) | met |
 | logic_reset_values (own row): outputs at their reset values | 0 | 0 | met |
-| cal_error_crossings (own row): the correction at ten device/passive crossings | <= 5 C | 2.83 C (ss, res low) | met |
-| code_noise (own row, printed): code noise, estimate from .noise | - | 0.093-0.098 C rms | printed |
+| cal_error_crossings (own row): the correction at ten device/passive crossings | <= 5 C | 2.89 C (ss, res low) | met |
+| code_noise (own row, printed): code noise, estimate from .noise with the poly resistor's thermal noise | - | 0.095-0.100 C rms | printed |
+| model_ratio_agreement (own row, stretch): the model against the transistors in the correction's terms, tt | <= 1 C | 0.30 C | met (stretch) |
+| trim_error_* (own rows, stretch): trimmed error, 16 mismatch parts at tt, \|mean\| + 3 sigma, worst over 0-100 C | <= 1 C | 2.47 C (100 C); 4.39 C read at 1.98 V; 2.44 C with noise | missed (stretch) |
 | logic_leakage (own row, printed): the control's idle leakage, flow's fast corner | - | 3739 nA | printed |
+
+## Accuracy after the one-point trim
+
+Each part is trimmed once at 50 C and 1.8 V: the host keeps k = C / D(50) and reads T from k D through the
+committed typical fit (model/code2temp.py; the datasheet gives k's format and the procedure). Measured on
+transistors over 16 fixed-seed mismatch parts at tt (trim bench, doc/mrt_trim.md), as |mean| + 3 sigma of
+the trimmed error, worst over 0-100 C:
+
+| term | figure | aim |
+|---|---|---|
+| mismatch, read at 1.8 V | +-2.5 C (3 sigma, 16 samples, tt, 1.8 V, one-point trim at 50 C) | 1 C, missed |
+| with the code noise at trim and readout (0.095 C rms each) | +-2.4 C | 1 C, missed |
+| supply: read at 1.62 V / 1.98 V after the trim at 1.8 V | +-4.0 C / +-4.4 C (mean +2.2 C / -2.3 C) | printed |
+| resistor corner, systematic (tt devices, res low / high) | 2.41 C / 1.68 C | printed |
+
+The mismatch term grows towards both ends of the range, since a threshold offset in the reference is a
+larger or smaller fraction of I R as the temperature moves from the trim point; the reference's redesign for
+the trimmed error is the next step (signoff/pending). The supply term is the raw code's supply sensitivity
+(0.010-0.015 C/mV) seen across 180 mV; a host that trims and reads at one supply does not see it. The
+resistor-corner term is the one-point residual of the tc bench at tt devices with each resistor corner
+(make crossings of 2026-12-24, doc/crossings.md): the trim removes a gain, not the change of the curve's
+shape that the poly sheet brings.
 
 Power-down current of the macro as a whole: the analog half draws 4.73 nA at ff, 1.98 V, 100 C and the
 control leaks 3739 nA at the flow's fast corner (ff, 100 C, 1.95 V; the kit's hd cells, ~35 nW a
 flip-flop), 3.74 uA in all. The macro is therefore not sub-microamp in power-down at that corner, though the
-analog half is; the control's leakage is reported and not bound (review table, R25). The locked goal on
-that figure cannot be read by signoff, which sees only row figures, so it stands in signoff/pending as a
-'tool:' item and the own row logic_leakage prints it.
+analog half is; the control's leakage is reported and not bound (review table, R25). The own row
+logic_leakage prints it, and the locked goal on the control's leakage reads that row.
 
-Figures from `.ci/run` (`make test`) on a clean clone with an empty HOME, 2026-12-24, `make test` 2923 s (49 min on 8 cores): every bench at
-the five corners tt, ss (1.62 V, 0 C, res and cap high), ff (1.98 V, 100 C, res and cap low), sf and fs, and
-30 mismatch samples. Verdicts: mamringtherm SIGNOFF OPEN (its one open item is the 'tool:' goal above; every
-row met, rebuilt and lock pass, both planted faults caught), and SIGNOFF PASS for the other five
-configurations. Transistor figures are from the ring, the restorers and the latches extracted from their
+Figures from `.ci/run` (`make test`) on a clean clone of aabb93a with an empty HOME, 2026-12-24, `make test`
+2661 s (44 min on 8 cores): every bench at the five corners tt, ss (1.62 V, 0 C, res and cap high), ff
+(1.98 V, 100 C, res and cap low), sf and fs, 30 mismatch samples of the conversion and 16 of the trim bench.
+Verdicts: SIGNOFF PASS for all six configurations (every binding row met, rebuilt and faults pass; the
+lock is compared where the locked copy is present, `signoff lock` passes in the working tree). The later
+commits change only documents and the pending list. configurations. Transistor figures are from the ring, the restorers and the latches extracted from their
 drawn layout (C only), the reference, ready detector and header as schematics with junction areas, and the
 kit cells extracted from the kit's layout; signoff prints "met on the schematic" for these rows because part
 of the macro is still schematic. cal_error and model_agreement come from the real-number model
@@ -84,6 +108,37 @@ row); the reference and ready detector hold their rows at eight crossings of pas
 (signoff/mrt_bias_crossings.toml) and the correction its row at ten (signoff/mrt_cal_crossings.toml). The
 datasheet, doc/datasheet.md, is made from the same run. The crossings outside CI are in doc/crossings.md,
 the review table in doc/design_review.rst, the failures met in doc/failures.md.
+
+## Bench costs
+CPU time of every bench run in that CI run, as bench/costs.py prints it at the end of `make test` (each run
+prints its own run_s; conversions under eight-way load took 1.1-2.8 min against ~1.2 min alone):
+
+| configuration | bench | runs | minutes a run | core-minutes |
+|---|---|---|---|---|
+| mamringtherm | conv | 57 | 1.12-2.83 | 98.9 |
+| mamringtherm | trim | 16 | 3.76-4.97 | 70.3 |
+| mamringtherm | model | 5 | 5.51-6.49 | 29.3 |
+| mamringtherm | tc | 5 | 4.52-6.09 | 26.3 |
+| mamringtherm | supply | 5 | 3.87-5.87 | 24.3 |
+| mamringtherm | phase | 10 | 1.59-2.17 | 19.8 |
+| mrt_cal_crossings | cal | 10 | 1.67-2.47 | 19.1 |
+| mamringtherm | ramp | 5 | 1.77-2.22 | 10.0 |
+| mamringtherm | agree | 1 | 9.45 | 9.4 |
+| mamringtherm | cal | 5 | 1.64-2.06 | 9.4 |
+| mamringtherm | cal, fault fault_circuit_model | 5 | 1.52-1.83 | 8.6 |
+| mamringtherm | noise | 5 | 0.88-1.25 | 5.0 |
+| mamringtherm | pd | 5 | 0.64-0.88 | 3.8 |
+| mamringtherm | rewake | 1 | 2.70 | 2.7 |
+| mrt_bias_crossings | bias, fault ready_floor_short | 8 | 0.25-0.55 | 2.7 |
+| mamringtherm | flow | 1 | 2.57 | 2.6 |
+| mrt_bias_crossings | bias | 8 | 0.27-0.32 | 2.4 |
+| mamringtherm | bias | 5 | 0.27-0.42 | 1.7 |
+| mrt_restore, mrt_ring, mrt_latch | restore, ring, latch | 9 | 0.19-0.53 | 3.4 |
+| mamringtherm | logic, logic fault, logic_reset | 3 | 0.07-0.43 | 0.9 |
+| all | | | | 350.5 |
+
+make test took 44 min, against an aim of 30 min on this host (signoff/pending, ci_budget). The binding
+rows' conversions alone are 99 core-minutes, and the trim bench, new here, 70.
 
 ![One conversion at typical](doc/conv_tt.png)
 

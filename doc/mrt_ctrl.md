@@ -58,8 +58,8 @@ output at 0 before the reset is evaluated and the analog half must see pd = 1 fr
   (doc/mrt_model.md), with a fixed seed: the ring's frequency swept in steps finer than one phase step over
   many seams at low, middle and high codes and at random frequencies, saturation, 1 ns wake pulses at random
   phase, rdy around the timeout's last edges, a reset in every state, requests during DECODE and back to
-  back, and the gated clock held while idle. The expected code is the model's own step count. About 1160
-  conversions and 4658 checks, 20 s (CI run of 2026-12-24).
+  back, the gated clock held while idle, and ring start offsets of 28-62 steps (2N f dt). The expected code
+  is the model's own step count. 4726 checks, 26 s (CI run of aabb93a, 2026-12-24).
 - The reset test (bench/reset_tb.sv, signoff bench `logic_reset`) starts every output unknown and drives
   rst_n from 1 or x to 0 with clk running, stopped low and stopped high. It checks the outputs after the
   reset edge and after the first clk edge in reset, on the RTL and on the Yosys netlist with the kit's hd

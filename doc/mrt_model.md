@@ -62,7 +62,7 @@ trim. A code D then reads
 
 with C = 8192 and the coefficients in model/fit.txt. The fit is made at tt, 1.8 V, from the model's codes over
 0-100 C in 5 C steps, by the cal bench (`make fit`); signoff's rebuilt check compares it on every run with
-the fit of that run. A second order leaves 0.09 C at tt (cal bench, CI run of 2026-12-24); on the same codes a first order
+the fit of that run. A second order leaves 0.09 C at tt (cal bench, CI run of 66b80f0, 2026-12-24; 0.07 C in the CI run of aabb93a); on the same codes a first order
 leaves 0.17 C and a third 0.08 C (outside CI), so the second is used.
 
 model/fit.txt also holds d50, the typical instance's D(50) from the same cal run: 2781 (model at tt, 1.8 V,
@@ -80,16 +80,22 @@ corner, conv on transistors with the drawn core extracted, at the corner's suppl
 
 | corner | 0 C: model / transistors | 100 C: model / transistors | agree_pct |
 |---|---|---|---|
-| tt, 1.8 V | 2278 / 2285 | 3290 / 3279 | 0.34 |
-| ss, 1.62 V | 1967 / 1969 | 2797 / 2791 | 0.22 |
-| ff, 1.98 V | 2774 / 2765 | 4083 / 4070 | 0.33 |
-| sf, 1.8 V | 2179 / 2175 | 3149 / 3145 | 0.18 |
-| fs, 1.8 V | 2382 / 2371 | 3430 / 3421 | 0.46 |
+| tt, 1.8 V | 2278 / 2285 | 3291 / 3279 | 0.37 |
+| ss, 1.62 V | 1966 / 1969 | 2800 / 2791 | 0.32 |
+| ff, 1.98 V | 2773 / 2765 | 4085 / 4067 | 0.44 |
+| sf, 1.8 V | 2177 / 2175 | 3150 / 3145 | 0.16 |
+| fs, 1.8 V | 2381 / 2371 | 3433 / 3421 | 0.42 |
 
 The model's wake time is 19.14-19.64 us, against 19.39-19.89 us from the transistors (conv), which also
 count the wake pin's buffer and the d_cosim bridge.
 
-The correction leaves 0.09 C at tt, 1.82 C at ss, 2.08 C at ff, 0.25 C at sf and 0.84 C at fs (cal bench,
-1.8 V), and 0.43-2.83 C at the ten crossings of devices against passives (signoff/mrt_cal_crossings.toml,
-worst ss with res low). Every figure here is from the clean-clone CI run of 2026-12-24 (`signoff run`), and
-earlier `signoff sim` runs of the same design gave the same numbers.
+In the correction's terms (agree bench, tt, 1.8 V; each set of codes trimmed with its own D(50) and read
+through the fit; the conversions at the block runs' 1 ns step) the model and the transistors differ by
+-0.11, -0.07 and +0.30 C at 0, 35 and 100 C: model 2278 / 2629 / 2780 / 3291 against 2275 / 2625 / 2775 /
+3282 at 0 / 35 / 50 / 100 C. Against the conv deck's own 2 ns codes the difference was 1.44 C at 0 C
+(doc/failures.md).
+
+The correction leaves 0.07 C at tt, 1.83 C at ss, 2.09 C at ff, 0.28 C at sf and 0.73 C at fs (cal bench,
+1.8 V), and 0.26-2.89 C at the ten crossings of devices against passives (signoff/mrt_cal_crossings.toml,
+worst ss with res low). Every figure here is from the clean-clone CI run of aabb93a, 2026-12-24
+(`.ci/run`, `signoff run`).
