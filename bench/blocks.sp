@@ -1,11 +1,13 @@
 * blocks -- the analog half's parameters for the real-number model: ready time, ring frequency, start offset
 *
-* Header, reference, ready detector and core (extracted leaves) with the isolation cells and the kit buffers
-* that carry pd and ring_en; the control is not simulated. model/bench.py includes the corner's models and
-* cells, fills in the grid (@TEMPS@, @VDDS@) and fits each point's two waveforms.
+* Header, reference, ready detector and core (extracted leaves) with the isolation cells of ta, tb and rdy
+* (bench/mrt_analog_held.spice: the strobe is held low) and the kit buffers that carry pd and ring_en; the
+* control is not simulated. model/bench.py includes the corner's models and cells, fills in the grid
+* (@TEMPS@, @VDDS@) and fits each point's two waveforms.
 * Each point: a first run, pd released at 0.25 us with the ring held, finds the ready time; the second starts
 * awake from the operating point (the bias settled, as SETTLE leaves it) and runs 2.5 us of the ring from its
 * held state.
+.include bench/mrt_analog_held.spice
 Vdd vdd 0 {vdd}
 * -- pd and ring_en as the control drives them: unit sources scaled to the supply, 2 ns edges, through
 *    200 ohm into kit buffers on VDD (sky130_fd_sc_hd__buf_2 as transistors)
@@ -20,7 +22,7 @@ Xben en_in 0 0 vdd vdd ring_en sky130_fd_sc_hd__buf_2
 Vstb stb_src 0 0
 Rstb stb_src stb_in 200
 Xbstb stb_in 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
-Xana vdd 0 pd ring_en strobe rdy q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 ta tb mrt_analog
+Xana vdd 0 pd ring_en strobe rdy ta tb mrt_analog_held
 
 .control
 set num_threads=1

@@ -41,8 +41,15 @@ option xtrtol=7 reltol=3e-3
 option klu
 * the run ends once the host has seen done (0.8 V, under half the lowest supply); without a done it runs
 * to 23.5 us and the done measure fails
+* largest step 3 ns: the run time is the step limit (the transient sits at it while the ring runs). Against
+* 1 ns with the same tolerances (tt, outside CI, working tree of 2026-12-25) the code reads 0.57%, 0.51% and
+* 0.37% low at 0, 27 and 100 C (2262, 2531, 3270 against 2275, 2544, 3282) with ~20% fewer Newton
+* iterations than at 2 ns, whose codes read 0.44% high, 0.04% and 0.09% low. The deck holds its code within
+* 0.6% of a 1 ns run, and its span D(100)/D(0) within 0.3% (2 ns: 0.5%). The rows on this bench compare the
+* code with the ring's own waveform in the same run, hold a bound with percents of margin, or compare
+* samples at one temperature; the model and agree benches run this deck at their own finer steps.
 stop when v(done_host) > 0.8
-tran 2n 23.5u
+tran 3n 23.5u
 let vh = v(vdd)[0]/2
 let len = length(time)
 * - the code lands on done and is held: read it at the end

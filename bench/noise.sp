@@ -1,6 +1,6 @@
 * noise -- current noise of the ring's feed, for the code's noise over the count window
 .include spice/mrt_core.spice
-.include spice/mrt_analog.spice
+.include bench/mrt_analog_held.spice
 .options sparse
 * ac 1: the input source that .noise needs; only the output noise is used
 Vdd vdd 0 dc {vdd} ac 1
@@ -15,7 +15,8 @@ Xben en_in 0 0 vdd vdd ring_en sky130_fd_sc_hd__buf_2
 Vstb stb_src 0 0
 Rstb stb_src stb_in 200
 Xbstb stb_in 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
-Xana vdd 0 pd ring_en strobe rdy q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 ta tb mrt_analog
+* the analog half with the strobe held low (bench/mrt_analog_held.spice)
+Xana vdd 0 pd ring_en strobe rdy ta tb mrt_analog_held
 
 * ---- replica of the ring's feed
 * .noise linearises at a DC point, where the ring is held and its own feed sits in triode at VDDA. A second

@@ -40,8 +40,13 @@ option xtrtol=7 reltol=3e-3
 option klu
 * the run ends once the host has seen done (0.8 V, under half the lowest supply); without a done it runs
 * to 25.5 us and the done measure fails
+* largest step 4 ns, twice conv's: the row on this bench, t_wake, is set by clk edges and by the reference's
+* start-up, which the truncation control times at any largest step; the code, printed and bound by no row,
+* reads ~1% low against 1 ns at 4 ns (conv at tt, 0-100 C). Against the deck of commit 8e1cebe at 2 ns (ss,
+* run side by side, working tree of 2026-12-25): t_wake 19.641 us in both, code 1957 against 1969, 81 s
+* against 145 s of run time.
 stop when v(done_host) > 0.8
-tran 2n 25.5u
+tran 4n 25.5u
 let len = length(time)
 let vh = v(vdd)[len-1]/2
 * - the code lands on done and is held: read it at the end

@@ -35,8 +35,8 @@ import steps
 
 SUPPLY_RUNS = ("v162", "v180", "v198", "t22", "t32")
 T_WINDOW = 64 * 250e-9   # count window, 64 periods of the 4 MHz clk
-T_COUNTED = 4.5e-6       # counted from the ring's start
-T_SETTLED = 2.5e-6       # settled from here on
+T_COUNTED = 2.5e-6       # counted from the ring's start
+T_SETTLED = 1.5e-6       # settled from here on (the trim bench's window, doc/mrt_trim.md)
 
 
 class MeasureError(Exception):

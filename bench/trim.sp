@@ -1,6 +1,6 @@
 * trim -- one part's analog half on transistors, trimmed at 50 C and 1.8 V and read at 0-100 C, 1.62/1.8/1.98 V
 .include spice/mrt_core.spice
-.include spice/mrt_analog.spice
+.include bench/mrt_analog_held.spice
 
 * SUPPLY AND STIMULI
 Vdd vdd 0 {vdd}
@@ -18,7 +18,7 @@ Rstb stb_src stb_in 200
 Xbstb stb_in 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
 
 * THE ANALOG HALF
-Xana vdd 0 pd ring_en strobe rdy q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 ta tb mrt_analog
+Xana vdd 0 pd ring_en strobe rdy ta tb mrt_analog_held
 
 .control
 set num_threads=1

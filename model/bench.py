@@ -182,12 +182,13 @@ def block_runs(folder, temps, vdds):
     return rows
 
 
-CONV_TRAN = "tran 2n 23.5u"
+CONV_TRAN = "tran 3n 23.5u"
 
 
 def conv_code(folder, temp, step="2n"):
-    """The whole macro's raw code on transistors at temp (bench/conv.sp at the corner's supply), with the
-    deck's largest time step or a finer one."""
+    """The whole macro's raw code on transistors at temp (bench/conv.sp at the corner's supply), at a largest
+    time step finer than the deck's 3 ns: the model bench keeps 2 ns, where model_agreement has been judged
+    since it was first met, and the agree bench 1 ns."""
     name = f"conv_{temp:g}"
     sub = os.path.join(folder, name)
     os.makedirs(sub, exist_ok=True)
@@ -343,8 +344,8 @@ def bench_model(folder):
 
 def bench_agree(folder):
     vdd = float(env("SIGNOFF_VDD"))
-    # The conversions run at the block runs' 1 ns step: at the conv deck's 2 ns its code's span from 0 to
-    # 100 C is ~0.5% narrower (tt), ~1.5 C after the trim, which the raw-code rows do not see.
+    # The conversions run at the block runs' 1 ns step: at 2 ns the code's span from 0 to 100 C is ~0.5%
+    # narrower (tt), ~1.5 C after the trim, which the raw-code rows do not see.
     out = model_and_transistors(folder, TEMPS_CAL, [vdd], [(t, vdd) for t in TEMPS_AGREE], step="1n")
     for t, code, ref, _ in out:
         print(f"code_model_{t:g} = {code}")

@@ -190,8 +190,9 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is on the pend
   trim bench.
 - flow/: the control's OpenROAD flow script, its configuration and constraints.
 - bench/: plain ngspice decks (conv, ramp, pd, tc, supply, bias, phase, rewake, noise, trim, blocks, and
-  the leaves' own ring, restore, latch, core); steps.py (the step count on the ring's own waveform),
-  slopes.py (tc and supply slopes), phase.py (the phase sweep), noise.py (the code's noise), trim.py (the
+  the leaves' own ring, restore, latch, core) and mrt_analog_held.spice, the analog half as the frequency
+  benches run it with the strobe held low (less the isolation cells of the latched taps); steps.py (the step
+  count on the ring's own waveform), slopes.py (tc and supply slopes), phase.py (the phase sweep), noise.py (the code's noise), trim.py (the
   trimmed error of each part), runtime.py (each run's CPU time) and costs.py (the table of bench costs), with
   their tests in tests/; the logic bench (logic_tb.sv, logic.sh) and the reset test (reset_tb.sv, reset.sh).
 - crossings/: the crossing corners (outside CI) and table.py, which makes the crossings table.

@@ -214,3 +214,19 @@ and code_noise from 0.0931 to 0.0954 C rms. By hand, 4kT/R at 27 C and 61.56 koh
 44.6 ppm of the 2.06 uA feed, which reaches the feed times 1 in weak and 2 in strong inversion of the K
 side; 83.8 ppm added in quadrature is a gain of 1.88 (noise bench, tt, working tree of 2026-12-24). The
 code and its slope from the ring runs moved by under 0.1%, by round-off.
+
+**CI over its 30-minute aim: the frequency benches carried cells that do nothing in them.** make test took 44
+min on 8 cores (clean-clone CI of aabb93a). Cause: every frequency bench (tc, supply, trim, noise and the
+block runs behind the model, cal and agree benches) simulated the whole analog half, whose 15 isolation cells
+of the latched taps carry 660 of its 2510 equations, though the strobe is held low there and those cells, on
+VDD behind shut latches, reach nothing the ring does; supply ran 5.1 us and tc 3.3 us at every temperature,
+more than their fits need; conv and ramp sat at a 2 ns largest step. Fix: bench/mrt_analog_held.spice (the
+analog half less those cells) for the frequency benches: the trim bench's part ran in 204 s against 364 s with
+its codes within the numerical spread (doc/mrt_trim.md), the cal bench in 84 s against 144-163 s (the fit
+rebuilt, doc/mrt_model.md); supply counts 2.5 us and fits from 1.5 us (101 s against 237 s, c_per_mv within
+0.1% of whole windows); tc starts the ring at 20 ns and ends each run 6.3 of the previous run's periods after
+1.32 us (145 s against 284 s, f within 0.02%); conv runs at 3 ns (code within 0.6% of 1 ns, ~20% fewer Newton
+iterations, 472 s against 537 s for three conversions at 27 C) and ramp at 4 ns (t_wake unchanged, 81 s
+against 145 s); and the rows with the longest runs come first in signoff/mamringtherm.toml, since signoff
+starts runs in the rows' order. Each figure is from runs at tt (ramp at ss) side by side with the decks of
+8e1cebe, working tree of 2026-12-25.

@@ -30,8 +30,9 @@ Each step is placed at its own absolute time, so the 1 ps time precision does no
 
 ## Parameters from block runs
 bench/blocks.sp runs the analog half on transistors at the corner: header, reference, ready detector and the
-core (drawn leaves, extracted) with the isolation cells and the kit buffers that carry pd and ring_en. The
-control is not simulated. At each point a first run, pd released at 0.25 us with the ring held (10 ns
+core (drawn leaves, extracted) with the isolation cells of ta, tb and rdy and the kit buffers that carry pd
+and ring_en (bench/mrt_analog_held.spice: the strobe is held low, so the 15 isolation cells of the latched
+taps are left out). The control is not simulated. At each point a first run, pd released at 0.25 us with the ring held (10 ns
 steps), finds t_ready. A second starts awake from the operating point, with the reference settled as SETTLE
 leaves it and the ring held, starts the ring at 50 ns and runs 2.5 us of it. model/bench.py fits the rising
 edges of ta after the first 1 us: f is the slope and dt the intercept, since the k-th rise is step 2N k.
@@ -42,6 +43,13 @@ the operating point it costs under half. At tt, 1.8 V, 0-100 C in 25 C steps the
 0.01-0.04% (0.10% at 25 C, within the 0.02-0.11% that the step size alone moves it), dt within 4 ns
 (7 ns at 100 C, 1.4 steps) and t_ready within 5 ns (cal bench at tt, `signoff sim ... cal --corner tt`,
 commit 66b80f0 against the working tree of 2026-12-24).
+
+Leaving the 15 isolation cells of the latched taps out of the block runs (bench/mrt_analog_held.spice) cut
+the cal bench's run time from 144-163 s to 84 s and moved, at tt, 1.8 V, 0-100 C in 25 C steps, f by
+0.00-0.07%, dt by up to 2.3 ns (0.4 steps) and t_ready by up to 1.0% (4.5 ns), within the spread that the
+step size alone gives; the committed fit was rebuilt from them (make fit; a0, a1, a2 from 49.9572, 274.312,
+-13.0701 to 49.9204, 273.792, -12.2863 and d50 from 2780 to 2779; cal bench at tt, commit 8e1cebe against
+the working tree of 2026-12-25).
 
 - Largest step 1 ns, default tolerances. At 0.5 ns the frequency moves by 0.02-0.11% (block runs at tt,
   1.8 V, 0/50/100 C with both steps, outside CI, 2026-12-24).
@@ -76,7 +84,8 @@ and high at 100 C, since the reference's coefficient grows with its current (doc
 
 ## Results
 Model against the whole macro on transistors (model bench: the model's parameters from block runs at the
-corner, conv on transistors with the drawn core extracted, at the corner's supply):
+corner, conv on transistors with the drawn core extracted, at the corner's supply and a 2 ns largest step,
+finer than the conv deck's own 3 ns):
 
 | corner | 0 C: model / transistors | 100 C: model / transistors | agree_pct |
 |---|---|---|---|
@@ -92,7 +101,7 @@ count the wake pin's buffer and the d_cosim bridge.
 In the correction's terms (agree bench, tt, 1.8 V; each set of codes trimmed with its own D(50) and read
 through the fit; the conversions at the block runs' 1 ns step) the model and the transistors differ by
 -0.11, -0.07 and +0.30 C at 0, 35 and 100 C: model 2278 / 2629 / 2780 / 3291 against 2275 / 2625 / 2775 /
-3282 at 0 / 35 / 50 / 100 C. Against the conv deck's own 2 ns codes the difference was 1.44 C at 0 C
+3282 at 0 / 35 / 50 / 100 C. Against conv's codes at 2 ns the difference was 1.44 C at 0 C
 (doc/failures.md).
 
 The correction leaves 0.07 C at tt, 1.83 C at ss, 2.09 C at ff, 0.28 C at sf and 0.73 C at fs (cal bench,

@@ -1,9 +1,14 @@
 # Accuracy after the one-point trim (trim bench)
 
 The trim bench gives the sensor's error after the one-point trim over a batch of parts, on transistors. Each
-fixed-seed mismatch sample at tt is one part. Its analog half is run as conv runs it: header, reference,
-ready detector, the drawn core extracted, the isolation cells, and kit buffers driving pd, ring_en and strobe
-through 200 ohm. The control is not simulated.
+fixed-seed mismatch sample at tt is one part. Its analog half is run as conv runs it, with the strobe held
+low: header, reference, ready detector, the drawn core extracted, the isolation cells of ta, tb and rdy, and
+kit buffers driving pd, ring_en and strobe through 200 ohm (bench/mrt_analog_held.spice). The control is not
+simulated. The 15 isolation cells of the latched taps are left out: they sit on VDD behind latches held
+shut, and carry 660 of the 2510 equations. Against the whole analog half (deck of commit 8e1cebe, run side by
+side at tt without mismatch, working tree of 2026-12-25) the 15 codes moved by 0.01-0.34 steps but one,
+25 C at 1.98 V, by 2.0 steps (0.07%, ~0.2 C), the reading that KLU against the default solver also moved
+most (below): the bench's numerical spread. The run took 204 s against 364 s.
 
 ## Method
 One deck run (bench/trim.sp) is one part. It makes 15 conversions: the trim at 50 C and 1.8 V, and readings
