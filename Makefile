@@ -8,7 +8,8 @@
 #   make layout  the drawn ring, restorers and latches (build/layout/*.gds); make layout-plot draws them
 #   make crossings   the benches at the crossings of the ranges, once, outside CI
 #   make fit     model/fit.txt, the one-point correction's typical fit, from the cal bench at tt
-#   make datasheet [RUN=build/signoff/mamringtherm]   doc/datasheet.md and its curves from a signoff run
+#   make datasheet [RUN=build/signoff/mamringtherm] [CROSSINGS=build/signoff/mrt_cal_crossings]
+#                doc/datasheet.md and its curves from a signoff run and the cal run at the crossings
 
 SHELL   := /bin/bash
 PYTHON  ?= python3
@@ -90,11 +91,13 @@ fresh-fit: $(VVP) layout
 fit: fresh-fit
 	cp $(FIT_OUT) model/fit.txt
 
-# the datasheet from a whole signoff run (its spec/table.md, values.csv and run folders)
+# the datasheet from a whole signoff run (its spec/table.md, values.csv and run folders) and from the cal
+# bench's run at the crossings (CROSSINGS= leaves that run out, and the datasheet says so)
 RUN ?= build/signoff/mamringtherm
+CROSSINGS ?= build/signoff/mrt_cal_crossings
 
 datasheet: build/venv/bin/python
-	build/venv/bin/python doc/datasheet.py $(RUN)
+	build/venv/bin/python doc/datasheet.py $(RUN) $(if $(CROSSINGS),--crossings $(CROSSINGS))
 
 test: test-steps test-ctrl signoff
 
@@ -123,7 +126,7 @@ signoff: $(VVP) layout
 	  echo "== signoff run $$c"; cat $(LOGS)/$$n.log; \
 	  rc=$$(cat $(LOGS)/$$n.rc 2>/dev/null || echo missing); \
 	  [ "$$rc" = 0 ] || { echo "== signoff run $$c ended with $$rc"; status=1; }; done; \
-	echo "== bench costs (CPU time of every bench run, bench/costs.py)"; \
+	echo "== bench costs (core-minutes of every bench run, bench/costs.py)"; \
 	$(PYTHON) bench/costs.py $(foreach c,$(CONFIG) $(SMALL),build/signoff/$(basename $(notdir $(c)))) || status=1; \
 	exit $$status
 

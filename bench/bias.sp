@@ -215,7 +215,7 @@ echo "stuck_rdy_max_v = $&stuck_rdy_max_v"
 echo "rdy_false_max_v = $&rdy_false_max_v"
 echo "rdy_trip_ratio = $&rdy_trip_ratio"
 echo "rdy_ok = $&rdy_ok"
-* the run's CPU time, for the table of bench costs (bench/runtime.py)
+* the run's time on its core, for the table of bench costs (bench/runtime.py)
 rusage totalcputime
 .endc
 .end

@@ -99,7 +99,7 @@ let rdy = v(rdy)
 let done = v(done)
 let i_ana = i(vana)
 wrdata seq.txt pd vdda rdy en strobe done i_ana
-* the run's CPU time, for the table of bench costs (bench/runtime.py)
+* the run's time on its core, for the table of bench costs (bench/runtime.py)
 rusage totalcputime
 .endc
 .end

@@ -316,7 +316,7 @@ echo "skew_ns = $&skew_ns"
 echo "restorer_rise_ns = $&rdel_rise_ns"
 echo "restorer_fall_ns = $&rdel_fall_ns"
 echo "hold_ok = $&hold_ok"
-* the run's CPU time, for the table of bench costs (bench/runtime.py)
+* the run's time on its core, for the table of bench costs (bench/runtime.py)
 rusage totalcputime
 .endc
 .end

@@ -114,7 +114,7 @@ end
 
 echo "latch_ok = $&latch_ok"
 echo "pulse_ns = $&pulse_ns"
-* the run's CPU time, for the table of bench costs (bench/runtime.py)
+* the run's time on its core, for the table of bench costs (bench/runtime.py)
 rusage totalcputime
 .endc
 .end

@@ -97,7 +97,7 @@ noise v(isense) vdd dec 20 1 1g
 * the spectrum is the plot before the integrated noise
 setplot previous
 wrdata noise.txt onoise_spectrum
-* the run's CPU time, for the table of bench costs (bench/runtime.py)
+* the run's time on its core, for the table of bench costs (bench/runtime.py)
 rusage totalcputime
 .endc
 .end

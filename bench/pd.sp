@@ -40,7 +40,7 @@ let i_pd_na = i(vana)*1e9
 let vdda_op_mv = v(xana.vdda)*1000
 echo "i_pd_na = $&i_pd_na"
 echo "vdda_op_mv = $&vdda_op_mv"
-* the run's CPU time, for the table of bench costs (bench/runtime.py)
+* the run's time on its core, for the table of bench costs (bench/runtime.py)
 rusage totalcputime
 .endc
 .end

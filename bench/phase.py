@@ -15,7 +15,7 @@ stays or moves up by one step, modulo 30.
                          code's width runs between the midpoints of its first and last neighbours) and
                          widest_gap_ratio (the widest phase gap between neighbouring captures over 1/30,
                          the resolution of the sweep: a code narrower than it may be missed)
-  phase.py post          the same for $SIGNOFF_DIR/phase.txt, and the run's CPU time run_s (bench/runtime.py)
+  phase.py post          the same for $SIGNOFF_DIR/phase.txt, and the run's time on its core run_s (bench/runtime.py)
 
 A missing file or column, an unparsed line, or fewer than MIN_CAPTURES captures with a ring edge on both
 sides ends with a message and exit status 1.
@@ -30,7 +30,7 @@ import runtime
 import steps
 
 CODES = 30
-MIN_CAPTURES = 100
+MIN_CAPTURES = 160   # the sweep of bench/phase.sp
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 
 

@@ -10,12 +10,16 @@
 * widest_step_ratio is resolved to that spacing, about +-0.25, and phase.py prints the run's own
 * widest_gap_ratio. bench/phase.py reads the latched taps after the isolation cells, decodes them with the
 * product's tab decoder (rtl/mrt_tapdec.sv in Icarus; d_cosim serves one analysis only) and prints captures,
-* missing_codes, order_errors, widest_step_ratio, widest_gap_ratio and run_s.
+* missing_codes, order_errors, widest_step_ratio, widest_gap_ratio and run_s. The run goes on one ring period
+* past the sweep, so that the last capture has a ring edge after it, and phase.py fails on fewer than 160.
+* A ring period under 158.7 ns would bring the strobe period under 40 ns, too short a cycle for the latch
+* bank, so the strobe then repeats every (5/4 + 1.3/640) T_ring, the same lanes a lap later. That sweep ends
+* by 35.3 us, within the transient's final time of 36 us.
 *
 * Checked once against the sweep of commit 66b80f0 (245 captures at a golden-fraction step, two runs) at tt,
 * 0 C, 1.98 V (signoff sim signoff/mamringtherm.toml phase --corner tt --samples 0 --at temp=0 --at vdd=1.98,
 * extracted core, working tree of 2026-12-24): missing_codes 0 and 0, order_errors 0 and 0,
-* widest_step_ratio 1.71 and 1.74, widest capture gap 0.22 and 0.25, 304 s and 116 s of CPU. Without KLU
+* widest_step_ratio 1.71 and 1.74, widest capture gap 0.22 and 0.25, 304 s and 116 s of run time. Without KLU
 * this deck gave 0, 0, 1.80 and 0.26 in 179 s: the rows' figures stay, and the ring's phase drifts by
 * round-off within the sweep's resolution.
 .include spice/mrt_core.spice
@@ -45,7 +49,8 @@ option klu
 * At the halt ngspice repeats the operating point's last gmin-stepping message ("Too many iterations without
 * convergence"); the transient is not failing, and resume carries it on.
 stop when time > 3.2u
-tran 1n 20u
+* the final time covers the longer sweep at a period just under 158.7 ns; the stop at tstop ends every run
+tran 1n 36u
 meas tran vr avg v(xana.xcore.xring.vp) from=2u to=3.2u
 let vth = vr/2
 meas tran ta when v(xana.xcore.ph14)=$&vth rise=1 td=2u
@@ -64,7 +69,7 @@ if ts < 40e-9
 end
 let vhigh = v(vdd)[length(v(vdd)) - 1]
 let thigh = ts/2 - 1n
-let tstop = 3.25e-6 + 160.5*ts
+let tstop = 3.25e-6 + 160.5*ts + tring
 alter @vstb[pulse] = [ 0 $&vhigh 3.25u 1n 1n $&thigh $&ts ]
 delete all
 stop when time > $&tstop
@@ -89,7 +94,7 @@ let q12 = v(q12)
 let q13 = v(q13)
 let q14 = v(q14)
 wrdata phase.txt vdd strobe vring ph14 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14
-* the run's CPU time, for the table of bench costs (bench/runtime.py)
+* the run's time on its core, for the table of bench costs (bench/runtime.py)
 rusage totalcputime
 .endc
 .end

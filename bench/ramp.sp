@@ -64,7 +64,7 @@ echo "t_wake_us = $&t_wake_us"
 echo "t_pd_done_us = $&t_pd_done_us"
 echo "valid = $&valid_end"
 echo "err = $&err_end"
-* the run's CPU time, for the table of bench costs (bench/runtime.py)
+* the run's time on its core, for the table of bench costs (bench/runtime.py)
 rusage totalcputime
 .endc
 .end

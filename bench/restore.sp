@@ -87,7 +87,7 @@ echo "skew_ns = $&skew_ns"
 echo "restorer_rise_ns = $&restorer_rise_ns"
 echo "restorer_fall_ns = $&restorer_fall_ns"
 echo "v_ring_v = $&v_ring_v"
-* the run's CPU time, for the table of bench costs (bench/runtime.py)
+* the run's time on its core, for the table of bench costs (bench/runtime.py)
 rusage totalcputime
 .endc
 .end

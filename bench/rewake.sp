@@ -90,7 +90,7 @@ let ph14 = v(xana.xcore.ph14)
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt en strobe vdda vring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14
-* the run's CPU time, for the table of bench costs (bench/runtime.py)
+* the run's time on its core, for the table of bench costs (bench/runtime.py)
 rusage totalcputime
 .endc
 .end

@@ -67,7 +67,7 @@ echo "steps = $&steps"
 echo "f_mhz = $&f_mhz"
 echo "v_ring_v = $&v_ring_v"
 echo "i_ring_ua = $&i_ring_ua"
-* the run's CPU time, for the table of bench costs (bench/runtime.py)
+* the run's time on its core, for the table of bench costs (bench/runtime.py)
 rusage totalcputime
 .endc
 .end

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""A bench run's CPU time, for the table of bench costs.
+"""A bench run's time, for the table of bench costs.
 
-Each deck ends with `rusage totalcputime`, which ngspice prints as "Total elapsed time (seconds) = X" (the process's
-CPU time so far, in spite of its label). The last such line of the run's log is the run's cost.
+Each deck ends with `rusage totalcputime`, which ngspice prints as "Total elapsed time (seconds) = X": the wall
+time of the ngspice process so far, not its CPU time (a deck that sleeps 3 s prints 3). A run holds one core
+(one thread), so this is the time it occupies a core. The last such line of the run's log is the run's cost.
 
   runtime.py post      reads $SIGNOFF_DIR/run.log and prints run_s = X
 
@@ -20,7 +21,7 @@ class RuntimeMissing(Exception):
 
 
 def cpu_seconds(log_text):
-    """CPU seconds of the run from its log (the last rusage totalcputime line)."""
+    """Seconds the run occupied a core, from its log (the last rusage totalcputime line)."""
     found = LINE.findall(log_text)
     if not found:
         raise RuntimeMissing("no 'Total elapsed time (seconds) = X' line (rusage totalcputime) in the log")

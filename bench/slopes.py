@@ -6,17 +6,18 @@ The deck prints raw figures into run.log; this script reads them and prints the 
   slopes.py tc [LOG]       reads f_0, f_10, ... f_100 (Hz, any 10 C steps from 0 to 100 C) and prints
                            tc_min_pct_per_c and tc_max_pct_per_c, the smallest and largest local
                            coefficient 100 (ln f2 - ln f1)/(T2 - T1) over neighbouring temperatures
-                           (a positive minimum also shows f monotonic), f0_mhz, f100_mhz and the run's CPU
+                           (a positive minimum also shows f monotonic), f0_mhz, f100_mhz and the run's
                            time run_s (bench/runtime.py)
   slopes.py supply [DIR]   estimates the code of one conversion window (T_WINDOW from the ring's start) in
                            each of DIR/waves_v162.txt, waves_v180.txt, waves_v198.txt (27 C) and waves_t22.txt,
                            waves_t32.txt (1.8 V), prints them as code_v162 ... code_t32, then dcode_dmv (the
                            larger |slope| of the two supply segments, steps per mV), dcode_dc (steps per C at
-                           1.8 V), c_per_mv = dcode_dmv / dcode_dc (C per mV) and the run's CPU time run_s
+                           1.8 V), c_per_mv = dcode_dmv / dcode_dc (C per mV) and the run's time run_s
                            (bench/runtime.py, from DIR/run.log); a temperature slope that is not positive fails
 LOG and DIR default to $SIGNOFF_DIR/run.log and $SIGNOFF_DIR. A missing or repeated figure or file, a value
 that is not a positive number, a waveform with other than one ring start or ending before T_COUNTED after it,
-too few or uneven steps over the settled part, or a missing column ends with a message and exit status 1.
+too few or uneven steps over the settled part, a step out of turn, or a missing column ends with a message and
+exit status 1.
 
 A supply window is counted on the ring's own taps (crossings of half the rail, as steps.py counts them) for
 T_COUNTED after the ring's start, which holds the rail's settling. The steps from T_SETTLED on, a whole number
@@ -89,10 +90,10 @@ def supply_columns(names, cols):
 
 
 def step_times(t, taps, vdda, vring, start, end):
-    """Sorted times in (start, end] where a tap crosses half the ring's rail, either way, while VDDA is up."""
+    """Sorted (time, tap) in (start, end] where a tap crosses half the ring's rail, either way, while VDDA is up."""
     up = steps.awake(vdda)
     out = []
-    for v in taps:
+    for k, v in enumerate(taps):
         for i in range(1, len(t)):
             if t[i - 1] > end:
                 break
@@ -104,8 +105,15 @@ def step_times(t, taps, vdda, vring, start, end):
                 continue
             tc = t[i - 1] + (t[i] - t[i - 1]) * (-a) / (b - a)
             if start < tc <= end:
-                out.append(tc)
+                out.append((tc, k))
     return sorted(out)
+
+
+def check_order(times, n):
+    """Step j flips tap (j - 1) mod n from the held state, so a lost or doubled crossing shows as a tap out of turn."""
+    for j, (x, k) in enumerate(times, start=1):
+        if k != (j - 1) % n:
+            raise MeasureError(f"step {j} at {x:.4g} s is on tap {k}, not tap {(j - 1) % n}")
 
 
 def window_code(t, en, vdda, vring, taps, window=T_WINDOW, counted=T_COUNTED, settled=T_SETTLED):
@@ -118,7 +126,9 @@ def window_code(t, en, vdda, vring, taps, window=T_WINDOW, counted=T_COUNTED, se
     t1 = t_en + counted
     if t[-1] < t1:
         raise MeasureError(f"the run ends {(t1 - t[-1]) * 1e9:.4g} ns before the counted part does")
-    times = step_times(t, taps, vdda, vring, t_en, t1)
+    on_taps = step_times(t, taps, vdda, vring, t_en, t1)
+    check_order(on_taps, len(taps))
+    times = [x for x, _ in on_taps]
     two_n = 2 * len(taps)
     first = next((i for i, x in enumerate(times) if x >= t_en + settled), len(times))
     whole = (len(times) - first) // two_n * two_n

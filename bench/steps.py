@@ -15,7 +15,7 @@ VDDA is above half its largest value: with the domain off, its threshold sits in
   steps.py count WAVES                 prints steps = N for each window
   steps.py post                        reads $SIGNOFF_DIR/waves.txt and $SIGNOFF_DIR/run.log, prints the
                                        steps and code_error_steps = |code - steps| for each window, where
-                                       code (code2, ...) is what the deck printed, and the run's CPU time
+                                       code (code2, ...) is what the deck printed, and the run's time on its core
                                        run_s (bench/runtime.py)
 
 Any missing file, column, edge or figure, or an unparsed line, ends with a message and exit status 1.

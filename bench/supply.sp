@@ -74,7 +74,7 @@ foreach i 1 2 3 4 5
   wrdata $wf en vdda vring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14
   destroy all
 end
-* the run's CPU time, for the table of bench costs (bench/runtime.py)
+* the run's time on its core, for the table of bench costs (bench/runtime.py)
 rusage totalcputime
 .endc
 .end

@@ -53,7 +53,7 @@ foreach t 0 10 20 30 40 50 60 70 80 90 100
   set tstop = $&tnext
   destroy all
 end
-* the run's CPU time, for the table of bench costs (bench/runtime.py)
+* the run's time on its core, for the table of bench costs (bench/runtime.py)
 rusage totalcputime
 .endc
 .end

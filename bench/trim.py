@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import math
 import os
-import random
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -21,8 +20,8 @@ VDDS = (1.62, 1.8, 1.98)
 T_TRIM = 50
 V_TRIM = 1.8
 
-# Code noise at one conversion, in C rms: the noise bench's code_noise at tt (code_noise row). One constant,
-# applied at every temperature through the fit's local slope.
+# Code noise at one conversion, in C rms: the noise bench's code_noise at tt (code_noise row). One constant
+# at every temperature.
 CODE_NOISE_C = 0.095
 
 USAGE = "usage: trim.py post [DIR]   (DIR holds the deck's waves_t<T>_v<V>.txt; default $SIGNOFF_DIR)"
@@ -107,15 +106,19 @@ def slope_c(u, coeffs):
     return sum(i * a * u ** (i - 1) for i, a in enumerate(coeffs) if i > 0)
 
 
-def noisy(d, d50, c, coeffs, z, noise_c):
-    """The code d with z times the code noise added: noise_c in C is noise_c D(50) / (dT/du) in steps."""
-    u = d / d50 - 1
-    return d + z * noise_c * d50 / slope_c(u, coeffs)
+def noise_sigma_c(u, coeffs, noise_c=CODE_NOISE_C):
+    """Standard deviation in C of a reading at u from the code noise of one conversion at the trim and one at
+    the reading. The reading's own noise is noise_c. A trim code off by a fraction e moves u by -(1 + u) e, and
+    noise_c at the trim is e = noise_c / slope(0)."""
+    at_trim = noise_c * slope_c(u, coeffs) * (1 + u) / slope_c(0.0, coeffs)
+    return math.hypot(noise_c, at_trim)
 
 
-def trimmed_errors(codes, c, coeffs, seed, noise_c=CODE_NOISE_C):
+def trimmed_errors(codes, c, coeffs, noise_c=CODE_NOISE_C):
     """{figure: value} from the part's codes {(temp, vdd): D}: read with k = C / D(50 C, 1.8 V) through the fit,
-    error = reading - temperature; the noise rows draw one trim and one reading for each temperature."""
+    error = reading - temperature. The noise figures at 1.8 V are the error plus and minus three standard
+    deviations of the code noise at trim and reading, so a row over parts adds the noise to the mismatch
+    linearly."""
     for key in [(t, v) for t in TEMPS for v in VDDS]:
         if key not in codes:
             raise MeasureError(f"no code at {key[0]} C, {key[1]} V")
@@ -123,40 +126,35 @@ def trimmed_errors(codes, c, coeffs, seed, noise_c=CODE_NOISE_C):
             raise MeasureError(f"code {codes[key]} at {key[0]} C, {key[1]} V")
     d50 = codes[(T_TRIM, V_TRIM)]
     k = code2temp.trim_factor(c, d50)
-    rng = random.Random(seed)
-    z_trim = rng.gauss(0, 1)
-    k_noisy = code2temp.trim_factor(c, noisy(d50, d50, c, coeffs, z_trim, noise_c))
     out = {}
     for t in TEMPS:
-        def error(d, factor):
-            return code2temp.temperature(d, factor, c, coeffs) - t
-        out[f"error_c_{t}"] = error(codes[(t, 1.8)], k)
-        out[f"error_supply_low_c_{t}"] = error(codes[(t, 1.62)], k)
-        out[f"error_supply_high_c_{t}"] = error(codes[(t, 1.98)], k)
-        d_read = noisy(codes[(t, 1.8)], d50, c, coeffs, rng.gauss(0, 1), noise_c)
-        out[f"error_noise_c_{t}"] = error(d_read, k_noisy)
+        def error(d):
+            return code2temp.temperature(d, k, c, coeffs) - t
+        out[f"error_c_{t}"] = error(codes[(t, 1.8)])
+        out[f"error_supply_low_c_{t}"] = error(codes[(t, 1.62)])
+        out[f"error_supply_high_c_{t}"] = error(codes[(t, 1.98)])
+        sigma = noise_sigma_c(codes[(t, 1.8)] / d50 - 1, coeffs, noise_c)
+        out[f"error_noise_high_c_{t}"] = out[f"error_c_{t}"] + 3 * sigma
+        out[f"error_noise_low_c_{t}"] = out[f"error_c_{t}"] - 3 * sigma
     return out
 
 
-def seed_of(text):
-    """The noise draws' seed: the mismatch sample's own, or 0 in the run without mismatch, where signoff sets
-    SIGNOFF_SEED empty."""
-    if text == "":
-        return 0
-    try:
-        return int(text)
-    except (TypeError, ValueError):
-        raise MeasureError(f"SIGNOFF_SEED = {text!r} is not a whole number")
-
-
-def post(folder, seed, fit_path=code2temp.FIT):
+def post(folder, fit_path=code2temp.FIT):
     try:
         c, coeffs = code2temp.read_fit(fit_path)
     except code2temp.FitError as e:
         raise MeasureError(str(e))
-    codes = {(t, v): conversion_code(os.path.join(folder, wave_name(t, v))) for t in TEMPS for v in VDDS}
+    codes = {}
+    for t in TEMPS:
+        for v in VDDS:
+            name = wave_name(t, v)
+            try:
+                codes[(t, v)] = conversion_code(os.path.join(folder, name))
+            except MeasureError as e:
+                raise MeasureError(f"{name}: {e}")
     lines = [f"code_t{t:g}_v{v:g} = {d:.2f}" for (t, v), d in sorted(codes.items())]
-    for name, value in trimmed_errors(codes, c, coeffs, seed).items():
+    lines.append(f"conversions_read = {len(codes)}")
+    for name, value in trimmed_errors(codes, c, coeffs).items():
         if not math.isfinite(value):
             raise MeasureError(f"{name} is not a number")
         lines.append(f"{name} = {value:.4f}")
@@ -169,7 +167,7 @@ def main(argv):
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise MeasureError("SIGNOFF_DIR is not set and no DIR is given")
-    for line in post(folder, seed_of(os.environ.get("SIGNOFF_SEED"))):
+    for line in post(folder):
         print(line)
     try:
         runtime.print_run_seconds(folder)

@@ -59,7 +59,7 @@ foreach t 50 0 25 75 100
     destroy all
   end
 end
-* the run's CPU time, for the table of bench costs (bench/runtime.py)
+* the run's time on its core, for the table of bench costs (bench/runtime.py)
 rusage totalcputime
 .endc
 .end

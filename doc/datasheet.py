@@ -50,10 +50,19 @@ SHORT = {
     "rewake_function": "kept request, code error",
     "code_noise": "code noise, estimate",
     "logic_leakage": "idle leakage of the control, flow's fast corner",
+    "trim_conversions_read": "conversions read in each trim-bench part",
+    "model_ratio_agreement": "model against transistors, after the trim",
 }
-TRIM_ROWS = ["trim_error", "trim_error_supply_low", "trim_error_supply_high", "trim_error_noise"]
-TRIM_READING = {"trim_error": "1.8 V", "trim_error_supply_low": "1.62 V", "trim_error_supply_high": "1.98 V",
-                "trim_error_noise": "1.8 V, code noise at trim and reading"}
+# one line a kind of trim row: its rows NAME_<T>c, and the supply at which the parts are read
+TRIM_ROWS = {"trim_error": (r"trim_error_(\d+)c", "1.8 V"),
+             "trim_error_supply_low": (r"trim_error_supply_low_(\d+)c", "1.62 V"),
+             "trim_error_supply_high": (r"trim_error_supply_high_(\d+)c", "1.98 V"),
+             "trim_error_noise": (r"trim_error_noise_(?:high_|low_)?(\d+)c",
+                                  "1.8 V, with code noise at trim and reading")}
+TRIM_SUPPLY = ["trim_error", "trim_error_supply_low", "trim_error_supply_high"]
+TRIM_TITLE = {None: "1.8 V", "supply_low": "read at 1.62 V", "supply_high": "read at 1.98 V",
+              "noise": "1.8 V, with code noise", "noise_high": "1.8 V, plus 3 sigma of code noise",
+              "noise_low": "1.8 V, minus 3 sigma of code noise"}
 K_INT_BITS = 3      # k < 8, so any D(50) above 1024
 K_FRAC_BITS = 13    # with C = 2^13, k_q = round(2^26 / D(50))
 T_TRIM = 50
@@ -115,10 +124,11 @@ class Row:
         self.status, self.stretch, self.bench = status, stretch, bench
         self.points = []        # (where, value, netlist)
         self.reason = ""
+        self.configured = True  # the configuration has a row of this name
 
 
 def config_rows():
-    """{about or name: (name, bench, stretch)} of the macro's configuration and what it includes."""
+    """{name: spec} of the macro's configuration and what it includes."""
     path = os.path.join(ROOT, "signoff", "mamringtherm.toml")
     try:
         top = tomllib.loads(read(path))
@@ -126,12 +136,7 @@ def config_rows():
                          ([top["include"]] if isinstance(top.get("include"), str) else top.get("include", []))]
     except tomllib.TOMLDecodeError as e:
         raise DataError(f"{path}: {e}")
-    rows = {}
-    for part in parts:
-        for spec in part.get("spec", []):
-            rows[spec.get("about") or spec["name"]] = (spec["name"], spec["figure"].split(".")[0],
-                                                       bool(spec.get("stretch")))
-    return rows
+    return {spec["name"]: spec for part in parts for spec in part.get("spec", [])}
 
 
 def read_table(run):
@@ -165,32 +170,81 @@ def read_values(run):
     return values
 
 
-def run_rows(run):
+def agrees(cells, points):
+    """Whether a table.md line and a row's values.csv values give the same least and greatest values."""
+    if not cells["Worst"] or not points:
+        return not cells["Worst"] and not points
+    least, greatest = (number(cells[k], f"table.md {cells['Row'][:40]!r} {k}") for k in ("Least", "Greatest"))
+    got = [v for _, v, _ in points]
+    return close(min(got), least) and close(max(got), greatest)
+
+
+def report_names(report, table):
+    """The row name of each table.md line from report.json, which lists the binding rows by name as its spec
+    items and the stretch rows in its spec notes, each in the table's order."""
+    spec = report.get("checks", {}).get("spec", {})
+    said = {False: [(item["name"], item.get("text", "")) for item in spec.get("items", [])],
+            True: [m.groups() for note in spec.get("notes", [])
+                   if (m := re.match(r"stretch row (\w+), (.*)", note))]}
+    kinds = [cells["Status"].endswith("(stretch)") for cells in table]
+    for stretch, listed in said.items():
+        if kinds.count(stretch) != len(listed):
+            raise DataError(f"report.json names {len(listed)} {'stretch' if stretch else 'binding'} rows and "
+                            f"table.md has {kinds.count(stretch)}")
+    names = []
+    for cells, stretch in zip(table, kinds):
+        name, text = said[stretch].pop(0)
+        limit = re.search(r"\((at (?:least|most) [^)]*|no limit)\)", text)
+        if limit and limit.group(1) != cells["Limit"]:
+            raise DataError(f"report.json gives {name} the limit {limit.group(1)!r}, and table.md line "
+                            f"{cells['Row'][:60]!r} at the same place {cells['Limit']!r}")
+        names.append(name)
+    return names
+
+
+def table_names(table, values, report, known):
+    """The row name of each table.md line, which gives a row's text and not its name.
+
+    The names come from report.json. A run without one (signoff sim) is named by the configuration's text for
+    a row, or else by the one values.csv row that agrees with the line."""
+    if report:
+        return report_names(report, table)
+    about = {spec["about"]: name for name, spec in known.items() if spec.get("about")}
+    names = []
+    for cells in table:
+        name = about.get(cells["Row"])
+        if name is None:
+            fits = [n for n, points in values.items() if n not in names and agrees(cells, points)]
+            if len(fits) != 1:
+                raise DataError(f"table.md line {cells['Row'][:60]!r} is not named: the configuration has no "
+                                f"such row text and {len(fits)} values.csv rows agree with it")
+            name = fits[0]
+        names.append(name)
+    return names
+
+
+def run_rows(run, report):
+    """The run's rows, named, and the configuration's rows that the run does not have."""
     known = config_rows()
     values = read_values(run)
+    table = read_table(run)
     rows = []
-    for cells in read_table(run):
-        if cells["Row"] not in known:
-            raise DataError(f"table.md row {cells['Row'][:60]!r} is not in signoff/mamringtherm.toml: "
-                            "the run and the configuration differ")
-        name, bench, stretch = known[cells["Row"]]
+    for cells, name in zip(table, table_names(table, values, report, known)):
+        spec = known.get(name, {})
         status = re.sub(r" \(stretch\)$", "", cells["Status"])
+        stretch = status != cells["Status"] or bool(spec.get("stretch"))
+        bench = spec["figure"].split(".")[0] if "figure" in spec else None
         row = Row(name, cells["Row"], cells["Limit"], cells["Unit"], status, stretch, bench)
+        row.configured = bool(spec)
         row.points = values.pop(name, [])
-        if cells["Worst"]:
-            if not row.points:
-                raise DataError(f"{name}: table.md gives {cells['Worst']}, values.csv has no value")
-            least, greatest = (number(cells[k], f"table.md {name} {k}") for k in ("Least", "Greatest"))
+        if not agrees(cells, row.points):
             got = [v for _, v, _ in row.points]
-            if not (close(min(got), least) and close(max(got), greatest)):
-                raise DataError(f"{name}: table.md and values.csv disagree ({least:g}-{greatest:g} "
-                                f"against {min(got):g}-{max(got):g})")
-        elif row.points:
-            raise DataError(f"{name}: values.csv has values, table.md none")
+            raise DataError(f"{name}: table.md gives {cells['Least'] or '-'} to {cells['Greatest'] or '-'}, "
+                            f"values.csv " + (f"{min(got):g} to {max(got):g}" if got else "no value"))
         rows.append(row)
     if values:
         raise DataError(f"values.csv rows that table.md does not list: {', '.join(values)}")
-    missing = [name for name, _, _ in known.values() if name not in [r.name for r in rows]]
+    missing = [name for name in known if name not in [r.name for r in rows]]
     return rows, missing
 
 
@@ -225,11 +279,16 @@ def source_commit():
     return commit, not changed
 
 
+def run_name(folder):
+    """The configuration a run folder is of, as its report.json or else the folder's name gives it."""
+    return report_of(folder).get("name") or os.path.basename(os.path.normpath(folder))
+
+
 def run_label(folder, date, commit=None, command=None):
     """The run as the datasheet names it: command, commit and date."""
     if not command:
         signed = os.path.exists(os.path.join(folder, "report.json"))
-        command = "`signoff run signoff/mamringtherm.toml`" if signed else "`signoff sim`"
+        command = f"`signoff run signoff/{run_name(folder)}.toml`" if signed else "`signoff sim`"
     if commit:
         return f"{command}, commit {commit}, {date}"
     commit, clean = source_commit()
@@ -276,13 +335,53 @@ def fmt(v):
     return f"{v:.4g}"
 
 
+def bounds(limit):
+    """(low, high) of a limit 'at least A, at most B', None for an open side."""
+    if limit == "no limit":
+        return None, None
+    m = re.fullmatch(r"(?:at least (\S+?))?(?:, )?(?:at most (\S+))?", limit)
+    if not m or not (m.group(1) or m.group(2)):
+        raise DataError(f"limit {limit!r} is neither 'at least A', 'at most B', both nor 'no limit'")
+    return tuple(None if x is None else number(x, f"limit {limit!r}") for x in m.groups())
+
+
+def beyond(value, low, high):
+    """How far a value lies beyond its limit: positive outside, negative inside (minus its distance to the
+    nearer bound). With no bound it is the value itself."""
+    sides = ([low - value] if low is not None else []) + ([value - high] if high is not None else [])
+    return max(sides) if sides else value
+
+
+def worst(values, limit):
+    """The value farthest beyond either bound or, when all are inside, the one closest to a bound. A one-sided
+    limit gives the least or the greatest value, and no limit the greatest."""
+    low, high = bounds(limit)
+    return max(values, key=lambda v: beyond(v, low, high))
+
+
+def samples_of(row):
+    """The number of mismatch samples behind a row, from its values.csv places, or None."""
+    found = {int(n) for w, _, _ in row.points for n in re.findall(r"(\d+) samples", w)}
+    if len(found) > 1:
+        raise DataError(f"{row.name}: values.csv gives {sorted(found)} samples")
+    return found.pop() if found else None
+
+
+def sigma3(row):
+    """Whether the row is given as mean -+ 3 sigma over mismatch samples, two values at one place."""
+    return any("3sigma" in w for w, _, _ in row.points)
+
+
 def typical(row):
+    """The tt value, at 27 C where the row runs at several temperatures, and otherwise the tt point worst against
+    the limit. A row over mismatch samples (mean -+ 3 sigma) gives its mean."""
     tt = [(w, v) for w, v, _ in row.points if corner_of(w) == "tt"]
     if not tt:
         return None
+    if sigma3(row):
+        return sum(v for _, v in tt) / len(tt)
     at27 = [(w, v) for w, v in tt if conditions_of(w).get("temp", "27") == "27"]
-    pick = [v for _, v in (at27 or tt)]
-    return min(pick) if row.limit.startswith("at least") else max(pick)
+    return worst([v for _, v in (at27 or tt)], row.limit)
 
 
 def conditions_text(row, corners):
@@ -327,11 +426,18 @@ def scaled(row):
     return 1.0, row.unit
 
 
+def title_of(row):
+    m = re.fullmatch(r"trim_error(?:_(supply_low|supply_high|noise|noise_high|noise_low))?_(\d+)c", row.name)
+    if m:
+        return f"error after the trim at {m.group(2)} C, {TRIM_TITLE[m.group(1)]}"
+    return SHORT.get(row.name, row.about)
+
+
 def characteristics(rows, corners, extracted, date):
     out = ["| parameter | row | conditions | min | typ | max | unit | limit | status | source | run |",
            "|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
-        title = SHORT.get(row.name, row.about)
+        title = title_of(row)
         status = row.status.replace(" on the schematic", "") + (" (stretch)" if row.stretch else "")
         scale, unit = scaled(row)
         if row.points:
@@ -429,6 +535,19 @@ def crossing_d50(folder):
         out[re.sub(r"_(vdd|temp)_.*$", "", os.path.basename(os.path.dirname(path)))] = got["code_50"]
     if not out:
         raise DataError(f"{folder}: no cal runs under spec/cal")
+    return out
+
+
+def crossing_errors(folder):
+    """{crossing: error} of the row cal_error_crossings of a run of the cal bench at the crossings."""
+    points = read_values(folder).get("cal_error_crossings")
+    if not points:
+        raise DataError(f"{folder}: values.csv has no cal_error_crossings row")
+    out = {}
+    for where, value, _ in points:
+        if corner_of(where) in out:
+            raise DataError(f"{folder}: cal_error_crossings is given twice at {corner_of(where)}")
+        out[corner_of(where)] = value
     return out
 
 
@@ -579,12 +698,18 @@ class Run:
     """What the datasheet reads: the run folder's rows and curves, and the project's own sources."""
 
     def __init__(self, folder, crossings=None, date=None, commit=None, command=None):
-        self.rows, self.missing = run_rows(folder)
-        self.by_name = {r.name: r for r in self.rows}
         self.report = report_of(folder)
+        self.rows, self.missing = run_rows(folder, self.report)
+        self.by_name = {r.name: r for r in self.rows}
         self.pending = reasons(self.rows, self.report)
         self.date = date or run_date(folder)
         self.label = run_label(folder, self.date, commit, command)
+        self.crossing_errors = crossing_errors(crossings) if crossings else {}
+        self.name = run_name(folder)
+        self.crossing_label = self.crossing_name = None
+        if crossings:
+            self.crossing_label = run_label(crossings, date or run_date(crossings), commit, command)
+            self.crossing_name = run_name(crossings)
         self.corners = []
         for row in self.rows:
             for where, _, _ in row.points:
@@ -615,8 +740,36 @@ def section_pins(r):
     vdds = [float(re.search(r"([\d.]+) V", t).group(1)) for t in r.titles.values()]
     out = ["## Pins\n", "| pin | direction | function |", "|---|---|---|",
            f"| VDD | supply | {min(vdds):g} to {max(vdds):g} V, the only supply |", "| VSS | supply | ground |"]
-    out += [f"| {name} | {d} | {note} |" for name, d, note in r.pins]
+    for name, d, note in r.pins:
+        if name.startswith("code["):
+            note = f"{note}. {code_text(name)}"
+        out.append(f"| {name} | {d} | {note} |")
     return out + [""]
+
+
+def valid_window(name):
+    """(low, high) of a valid-code window of model/code2temp.py."""
+    window = getattr(code2temp, name, None)
+    if not (isinstance(window, tuple) and len(window) == 2 and 0 < window[0] < window[1]):
+        raise DataError(f"model/code2temp.py: {name} is not a (low, high) window of codes: {window!r}")
+    return window
+
+
+def code_text(pin):
+    """The fault codes and the valid window of the code, as the host reads them (model/code2temp.py)."""
+    m = re.fullmatch(r"code\[(\d+):0\]", pin)
+    if not m:
+        raise DataError(f"the code pin {pin!r} does not give its width")
+    ones = (1 << (int(m.group(1)) + 1)) - 1
+    meaning = {0: "no period seen", ones: "counter saturated"}
+    faults = getattr(code2temp, "FAULT_CODES", None)
+    if not isinstance(faults, tuple) or sorted(faults) != sorted(meaning):
+        raise DataError(f"model/code2temp.py: FAULT_CODES {faults!r} is not 0 and all ones ({ones:#X})")
+    low, high = valid_window("CODE_VALID")
+    if not 0 < low < high < ones:
+        raise DataError(f"model/code2temp.py: CODE_VALID {low}-{high} does not lie between the fault codes")
+    return (f"Codes 0 ({meaning[0]}) and 0x{ones:X}, all ones ({meaning[ones]}), are fault codes. A valid code "
+            f"lies in {low}-{high}, and a host drops any code outside it")
 
 
 def wave(levels, widths):
@@ -676,7 +829,8 @@ def section_characteristics(r):
     out += [f"- {r.titles[c]}" for c in r.corners if c in r.titles]
     out.append("")
     text = ("Min and max are over every corner and condition at which a row ran. Typ is the tt value, at "
-            "27 C where the row runs at several temperatures and otherwise the tt point nearest the limit.")
+            "27 C where the row runs at several temperatures and otherwise the tt point worst against the limit. "
+            "A row over mismatch samples gives mean -+ 3 sigma as its min and max, and their mean as typ.")
     if r.extracted:
         text += (f" \"Extracted core\" is transistors, with {', '.join(r.extracted)} extracted from their "
                  f"drawn layout (C only) and {', '.join(r.schematic)} as schematics. The run's values.csv "
@@ -685,6 +839,9 @@ def section_characteristics(r):
     if r.missing:
         out.append("The configuration also holds " + ", ".join(f"`{m}`" for m in r.missing)
                    + ", which this run does not have.\n")
+    if extra := [row.name for row in r.rows if not row.configured]:
+        out.append("The run also holds " + ", ".join(f"`{m}`" for m in extra)
+                   + ", which the configuration no longer has. They are given as the run gives them.\n")
     analog, logic = r.by_name.get("powerdown_current"), r.by_name.get("logic_leakage")
     if analog and logic and analog.points and logic.points:
         pd_ff = [v for where, v, _ in analog.points if corner_of(where) == "ff"]
@@ -794,17 +951,20 @@ def d50_text(r, c):
     return text
 
 
-def trim_worst(r, name):
-    """(largest |mean -+ 3 sigma|, its temperature, its row, any row missed) over the rows NAME_<T>c, or None."""
-    found = []
-    for row_name, row in r.by_name.items():
-        m = re.fullmatch(re.escape(name) + r"_(\d+)c", row_name)
-        if m and row.points:
-            found += [(abs(v), int(m.group(1)), row) for _, v, _ in row.points]
-    if not found:
-        return None
-    worst, temp, row = max(found, key=lambda x: x[0])
-    return worst, temp, row, any("missed" in x.status for _, _, x in found)
+def trim_family(r, kind):
+    """{name: (temperature, row)} of the run's rows of one kind of trim row, under the names the run has."""
+    out = {}
+    for name, row in r.by_name.items():
+        m = re.fullmatch(TRIM_ROWS[kind][0], name)
+        if m:
+            out[name] = (int(m.group(1)), row)
+    return out
+
+
+def trim_worst(r, kind):
+    """(largest |mean -+ 3 sigma|, its temperature, its row) over one kind of trim row, or None."""
+    found = [(abs(v), t, row) for t, row in trim_family(r, kind).values() for _, v, _ in row.points]
+    return max(found, key=lambda x: x[0]) if found else None
 
 
 def trim_rows_table(r):
@@ -812,16 +972,81 @@ def trim_rows_table(r):
     so the line gives the largest magnitude over them and its temperature."""
     out = ["| rows | reading | worst over temperature, \\|mean\\| + 3 sigma | at | unit | limit | status |",
            "|---|---|---|---|---|---|---|"]
-    for name in TRIM_ROWS:
-        got = trim_worst(r, name)
+    for kind, (_, reading) in TRIM_ROWS.items():
+        got = trim_worst(r, kind)
         if got is None:
-            out.append(f"| `{name}_*` | - | not in this run | - | - | - | - |")
+            out.append(f"| `{kind}_*` | - | not in this run | - | - | - | - |")
             continue
-        worst, temp, row, missed = got
-        status = ("missed" if missed else "met") + (" (stretch)" if row.stretch else "")
-        out.append(f"| `{name}_*` | {TRIM_READING[name]} | {fmt(worst)} | {temp} C | {row.unit} | "
+        size, temp, row = got
+        family = trim_family(r, kind)
+        names = ", ".join(f"`{n}`" for n in sorted({re.sub(r"_\d+c$", "_*", n) for n in family}))
+        statuses = {x.status for _, x in family.values()}
+        status = "missed" if any("missed" in x for x in statuses) else "; ".join(sorted(statuses))
+        status = status.replace(" on the schematic", "") + (" (stretch)" if row.stretch else "")
+        out.append(f"| {names} | {reading} | {fmt(size)} | {temp} C | {row.unit} | "
                    f"{limit_text(row.limit, row.unit)} | {status} |")
     return out
+
+
+def trim_bench_text(r):
+    rows = [row for kind in TRIM_ROWS for _, row in trim_family(r, kind).values() if row.points]
+    if not rows:
+        return "The run has no trim bench rows, so the error after the trim is not given here.\n"
+    counts = {samples_of(row) for row in rows}
+    temps = sorted({t for kind in TRIM_ROWS for t, row in trim_family(r, kind).values() if row.points})
+    parts = "each fixed-seed mismatch part"
+    if len(counts) == 1 and None not in counts:
+        parts = f"each of {counts.pop()} fixed-seed mismatch parts"
+    return (f"The trim bench's rows give the error that remains after this trim: {parts} at tt is trimmed at "
+            f"{T_TRIM} C and 1.8 V and read at {spoken(temps)} C, on transistors (see Accuracy after the "
+            "one-point trim).\n")
+
+
+def spoken(items):
+    items = [f"{x:g}" if isinstance(x, float) else str(x) for x in items]
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def accuracy_text(r):
+    """The accuracy as the field states it, the mismatch term over the supply and at 1.8 V, and the
+    resistor-corner term of the crossings run beside it."""
+    lines = {kind: trim_worst(r, kind) for kind in TRIM_SUPPLY}
+    nominal = lines["trim_error"]
+    if nominal is None:
+        text = "The accuracy after the trim is not stated, because the run has no `trim_error_*` rows."
+    else:
+        counts = {samples_of(row) for kind in TRIM_SUPPLY if lines[kind]
+                  for _, row in trim_family(r, kind).values() if row.points}
+        if len(counts) != 1 or None in counts:
+            raise DataError(f"the trim rows do not give one number of samples ({counts})")
+        basis = f"3 sigma, {counts.pop()} samples, tt, one-point trim at {T_TRIM} C"
+        if all(lines.values()):
+            volts = [float(TRIM_ROWS[kind][1].split()[0]) for kind in TRIM_SUPPLY]
+            kind = max(TRIM_SUPPLY, key=lambda k: lines[k][0])
+            size, temp, _ = lines[kind]
+            text = (f"Stated as the field states it, the accuracy is +-{size:.1f} C over the specified supply of "
+                    f"{min(volts):g}-{max(volts):g} V, and +-{nominal[0]:.1f} C at 1.8 V ({basis}). The first is "
+                    f"the worst of the lines at {spoken(volts)} V, here at {TRIM_ROWS[kind][1]} and {temp} C. "
+                    "A host that trims and reads at one supply sees the 1.8 V figure.")
+        else:
+            text = (f"Stated as the field states it, the accuracy is +-{nominal[0]:.1f} C at 1.8 V ({basis}). "
+                    "The run does not have the lines at the ends of the supply, so the accuracy over the "
+                    "supply is not stated.")
+        text += " Both figures come from mismatch at tt, with the poly resistors and capacitors at nominal."
+    if not r.crossing_errors:
+        return text + ("\n\nThe resistor-corner term, the one-point residual at the crossings of the device "
+                       "corners with the resistor and capacitor corners, was not in the runs read.")
+    errors = r.crossing_errors
+    low, high = min(errors, key=errors.get), max(errors, key=errors.get)
+    text += ("\n\nThe resistor-corner term is stated beside them. It is the systematic residual of the curve's shape "
+             "that a one-point trim leaves when the resistors and capacitors sit at a corner. After the same "
+             f"trim, the model's largest error over 0-100 C runs from {errors[low]:.1f} C ({low}) to "
+             f"{errors[high]:.1f} C ({high}) over the {len(errors)} crossings of the device corners with the "
+             "resistor and capacitor corners")
+    at_tt = [f"{v:.1f} C ({c})" for c, v in errors.items() if c.startswith("tt_")]
+    if at_tt:
+        text += f", and is {spoken(at_tt)} with tt devices"
+    return text + f" (`cal_error_crossings`, 1.8 V, the {r.crossing_name} run of {r.crossing_label})."
 
 
 def section_trim(r):
@@ -856,7 +1081,8 @@ def section_trim(r):
             f"runs 100 ppm faster in use than at the trim moves the reading at 50 C by "
             f"{clock_shift(T_TRIM, 1 + 1e-4, coeffs):+.3f} C.",
             "- One conversion at a known 50 C, or the mean of several, gives D(50). k_q is computed from it and "
-            "kept by the host."]
+            "kept by the host.",
+            "- model/code2temp.py refuses a D(50) outside {}-{} as a trim.".format(*valid_window("D50_VALID"))]
     noise = r.by_name.get("code_noise")
     if noise and noise.points:
         got = [v for _, v, _ in noise.points]
@@ -871,17 +1097,9 @@ def section_trim(r):
             "fit alone: the code ratio D(T) / D(51 C) is read through the fit and compared with "
             "D(T) / D(50 C).\n",
             "### Error after the trim\n",
-            "The trim bench's rows give the error that remains after this trim: each of 16 fixed-seed mismatch "
-            "parts at tt is trimmed at 50 C and 1.8 V and read at 0-100 C in 25 C steps, on transistors "
-            "(doc/mrt_trim.md).\n",
+            trim_bench_text(r),
             *trim_rows_table(r), "",
-            "Stated as the field states it, the accuracy is the 1.8 V line: "
-            + (f"+-{trim_worst(r, 'trim_error')[0]:.1f} C" if trim_worst(r, "trim_error") else "not in this run")
-            + " (3 sigma, 16 samples, tt, 1.8 V, one-point trim at 50 C). The supply lines are "
-            "apart: a host that trims and reads at one supply does not see them. The resistor corner is apart "
-            "too: a systematic one-point residual of the curve's shape, 1.7-2.7 C at the device corners with "
-            "low or high poly resistance (tc bench, make crossings; doc/crossings.md), which this bench, "
-            "at nominal poly, does not include.\n"]
+            accuracy_text(r) + "\n"]
     return out
 
 
@@ -932,11 +1150,11 @@ def section_limitations(r):
         stretch = " (stretch)" if row.stretch else ""
         if row.points:
             got = [v for _, v, _ in row.points]
-            worst = min(got) if row.limit.startswith("at least") else max(got)
             scale, unit = scaled(row)
             why = f"; {r.pending[row.name]}" if row.name in r.pending else ""
             out.append(f"- `{row.name}` is {row.status.replace(' on the schematic', '')}{stretch}: "
-                       f"{fmt(worst * scale)} {unit}".rstrip() + f" at worst against {limit_text(row.limit, row.unit)}{why}.")
+                       f"{fmt(worst(got, row.limit) * scale)} {unit}".rstrip()
+                       + f" at worst against {limit_text(row.limit, row.unit)}{why}.")
         else:
             out.append(f"- `{row.name}` is not measured{stretch}: {row.reason or 'the run gives no reason'}.")
     out += [f"- `{m}` is not in this run." for m in r.missing]
@@ -949,8 +1167,12 @@ def section_limitations(r):
 
 
 def write(r):
+    source = r.label
+    if r.crossing_label:
+        source = (f"the {r.name} and {r.crossing_name} runs of {r.label}" if r.crossing_label == r.label else
+                  f"the {r.name} run of {r.label} and the {r.crossing_name} run of {r.crossing_label}")
     STAMP.update({"Software": "doc/datasheet.py",
-                  "Description": f"generated by doc/datasheet.py from {r.label}"})
+                  "Description": f"generated by doc/datasheet.py from {source}"})
     plot_code_temp(r.tc, r.conv, r.corners)
     plot_code_supply(r.supply, r.corners)
     stale = os.path.join(DOC, "ds_cal_error.png")
@@ -959,7 +1181,7 @@ def write(r):
     elif os.path.exists(stale):
         os.remove(stale)
 
-    lines = [f"<!-- generated by doc/datasheet.py from {r.label}. "
+    lines = [f"<!-- generated by doc/datasheet.py from {source}. "
              "Edit the generator, not this file. -->",
              "# mamringtherm datasheet\n", r.intro + "\n", r.diagram + "\n"]
     for section in (section_pins, section_conversion, section_characteristics, section_curves,
@@ -974,13 +1196,15 @@ def arguments(argv):
         description="doc/datasheet.md and its curves from a signoff run folder (e.g. build/signoff/mamringtherm).")
     parser.add_argument("run", metavar="RUN", help="the macro's signoff run folder")
     parser.add_argument("--crossings", metavar="FOLDER",
-                        help="a signoff run folder of signoff/mrt_cal_crossings.toml, for the range of D(50)")
+                        help="a signoff run folder of signoff/mrt_cal_crossings.toml, for the range of D(50) and "
+                             "the one-point residual at the crossings")
     parser.add_argument("--command", default=os.environ.get("DATASHEET_COMMAND"),
-                        help="the command that made the run, as the datasheet names it ($DATASHEET_COMMAND)")
+                        help="the command that made the runs, as the datasheet names it ($DATASHEET_COMMAND; "
+                             "default `signoff run` of each run's configuration)")
     parser.add_argument("--commit", default=os.environ.get("DATASHEET_COMMIT"),
-                        help="the commit it ran on ($DATASHEET_COMMIT; default git rev-parse HEAD)")
+                        help="the commit they ran on ($DATASHEET_COMMIT; default git rev-parse HEAD)")
     parser.add_argument("--date", default=os.environ.get("DATASHEET_DATE"),
-                        help="the date of the run ($DATASHEET_DATE; default the date of its values.csv)")
+                        help="the date of the runs ($DATASHEET_DATE; default the date of each run's values.csv)")
     return parser.parse_args(argv[1:])
 
 

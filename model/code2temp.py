@@ -1,9 +1,13 @@
 #!/usr/bin/env python3
-"""Temperature in C of raw codes: k = C / D(50 C), then T = sum a_i u^i with u = k D / C - 1.
+"""Temperature in C of raw codes through the fixed-point k: k_q = round(2^26 / D(50 C)) with C = 2^13, then
+T = sum a_i u^i with u = k_q D / 2^26 - 1.
 
   code2temp.py [--fit FILE] --d50 D50 CODE [CODE ...]
   code2temp.py [--fit FILE] [--d50 D50] --runs FOLDER    every conversion of a signoff run of the conv bench;
                                                         D(50) defaults to the fit's typical d50
+
+A fault code, a code or D(50) outside its valid window ends with a message and exit status 1. A reading
+outside SANE_C is printed with a flag and a warning on stderr.
 """
 import argparse
 import glob
@@ -13,6 +17,21 @@ import re
 import sys
 
 FIT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "fit.txt")
+K_FRAC_BITS = 13    # k_q = round(C 2^13 / D(50)), unsigned, 16 bits
+
+# VALID CODES
+# Over every legal point a working part gives codes of 1727 (ff, res high, 0 C, 1.98 V) to 4659 (ss, res low,
+# 100 C, 1.98 V), the conv runs of the crossings, and D(50) of about 2090 (ff, res high, 1.98 V) to 3930 (ss,
+# res low, 1.8 V), the crossings' ring frequencies at 0 and 100 C taken to 50 C as typical's are. Both
+# windows are these extremes widened by 20%, over 8 sigma of the raw code's mismatch (2.43% sigma/mean).
+FAULT_CODES = (0, 0x3FFF)     # no period seen, 14-bit counter saturated
+CODE_VALID = (1380, 5600)
+D50_VALID = (1670, 4720)
+
+# A reading below -40 C or above 150 C is beyond the widest junction range that CMOS parts are rated for, so it
+# points at a wrong D(50) or a bad code rather than at the die. It is flagged, not refused, because the code
+# itself lies in its window and the fit is only extrapolated out there.
+SANE_C = (-40.0, 150.0)
 
 
 class FitError(ValueError):
@@ -64,6 +83,50 @@ def temperature(d, k, c, coeffs):
     return sum(a * u ** i for i, a in enumerate(coeffs))
 
 
+# FIXED-POINT K
+
+def check_code(d):
+    if d == FAULT_CODES[0]:
+        raise ValueError(f"code {d} is a fault code: no ring period was seen")
+    if d == FAULT_CODES[1]:
+        raise ValueError(f"code {d} (0x3FFF) is a fault code: the counter saturated")
+    if not CODE_VALID[0] <= d <= CODE_VALID[1]:
+        raise ValueError(f"code {d} is outside the valid codes {CODE_VALID[0]} to {CODE_VALID[1]}")
+
+
+def check_d50(d50):
+    if not D50_VALID[0] <= d50 <= D50_VALID[1]:
+        raise ValueError(f"D(50 C) = {d50} is outside the valid trim codes {D50_VALID[0]} to {D50_VALID[1]}")
+
+
+def k_shift(c):
+    """Bits of 2^26 = C 2^K_FRAC_BITS; C must be a power of 2."""
+    if c <= 0 or c & (c - 1):
+        raise ValueError(f"C = {c} is not a power of 2")
+    return c.bit_length() - 1 + K_FRAC_BITS
+
+
+def trim_q(c, d50):
+    """k_q = round(C 2^K_FRAC_BITS / D(50 C)), the instance's own factor as the host keeps it."""
+    check_d50(d50)
+    return round((1 << k_shift(c)) / d50)
+
+
+def temperature_q(d, k_q, c, coeffs):
+    u = k_q * d / (1 << k_shift(c)) - 1
+    return sum(a * u ** i for i, a in enumerate(coeffs))
+
+
+def reading(d, k_q, c, coeffs):
+    """(text, warning) of a valid code: its temperature, with a flag and a warning where it is outside SANE_C."""
+    check_code(d)
+    t = temperature_q(d, k_q, c, coeffs)
+    if SANE_C[0] <= t <= SANE_C[1]:
+        return f"{t:.2f} C", None
+    flag = f"outside {SANE_C[0]:g} to {SANE_C[1]:g} C"
+    return f"{t:.2f} C  [{flag}]", f"code {d} reads {t:.2f} C, {flag}"
+
+
 def conv_runs(folder):
     """[(vdd, temp, code)] of the conv bench's runs in a signoff run folder, by supply."""
     out = []
@@ -91,21 +154,23 @@ def main(argv):
     try:
         c, coeffs = read_fit(args.fit)
         d50 = read_d50(args.fit) if args.d50 is None else args.d50
-        k = trim_factor(c, d50)
+        k_q = trim_q(c, d50)
         runs = conv_runs(args.runs) if args.runs else []
+        lines = [(f"code {d} -> ", reading(d, k_q, c, coeffs)) for d in args.codes]
+        lines += [(f"code {d} at {v:g} volts, {t:g} C -> ", reading(d, k_q, c, coeffs)) for v, t, d in runs]
     except ValueError as e:
         print(f"code2temp: {e}", file=sys.stderr)
         return 1
 
-    for d in args.codes:
-        print(f"code {d} -> {temperature(d, k, c, coeffs):.2f} C")
     if runs:
         temps = ", ".join(sorted({f"{t:g}" for _, t, _ in runs}))
         volts = ", ".join(f"{v:g}" for v in sorted({v for v, _, _ in runs}))
         print(f"{len(runs)} conversions at {temps} C and {volts} V, "
               f"read with D(50) = {d50}" + (" (the typical instance's, from the fit)" if args.d50 is None else ""))
-        for v, t, d in runs:
-            print(f"code {d} at {v:g} volts, {t:g} C -> {temperature(d, k, c, coeffs):.2f} C")
+    for head, (text, warning) in lines:
+        print(head + text)
+        if warning:
+            print(f"code2temp: warning: {warning}", file=sys.stderr)
     return 0
 
 

@@ -14,6 +14,9 @@ FIT = "C = 8192\na0 = 49.9196\na1 = 275.098\na2 = -7.75141\nd50 = 2500\n"
 # u = D / 2500 - 1 = +-0.1, T = 49.9196 +- 27.5098 - 0.0775141
 T_2750 = 77.3518859
 T_2250 = 22.3322859
+# the same through k_q = round(2^26 / 2500) = 26844: u = 26844 D / 2^26 - 1 = 0.1000186, -0.0999848
+T_2750_Q = 77.35698
+T_2250_Q = 22.33650
 
 
 def fit_file(folder, text=FIT):
@@ -70,7 +73,69 @@ class KnownCodes(unittest.TestCase):
     def test_command_line(self):
         r = cli("--fit", self.path, "--d50", "2500", "2750", "2250")
         self.assertEqual(r.returncode, 0, r.stderr)
-        self.assertEqual(r.stdout.splitlines(), [f"code 2750 -> {T_2750:.2f} C", f"code 2250 -> {T_2250:.2f} C"])
+        self.assertEqual(r.stdout.splitlines(), [f"code 2750 -> {T_2750_Q:.2f} C", f"code 2250 -> {T_2250_Q:.2f} C"])
+
+
+class FixedPoint(unittest.TestCase):
+    C, COEFFS = 8192, [49.9196, 275.098, -7.75141]
+
+    def test_typical_k_q(self):
+        self.assertEqual(code2temp.trim_q(self.C, 2780), 24140)
+
+    def test_trim_code_reads_a0(self):
+        # |u| is at most half an LSB of k times D / 2^26
+        t = code2temp.temperature_q(2780, 24140, self.C, self.COEFFS)
+        self.assertLessEqual(abs(t - self.COEFFS[0]), self.COEFFS[1] * 0.5 * 2780 / 2 ** 26)
+
+    def test_known_code(self):
+        # 24140 * 3058 = 73820120, u = 73820120 / 67108864 - 1 = 0.1000055,
+        # T = 49.9196 + 27.51131 - 0.07752 = 77.3534
+        self.assertAlmostEqual(code2temp.temperature_q(3058, 24140, self.C, self.COEFFS), 77.3534, delta=1e-3)
+
+    def test_matches_float_k(self):
+        k = code2temp.trim_factor(self.C, 2780)
+        for d in (2300, 3300):
+            self.assertAlmostEqual(code2temp.temperature_q(d, 24140, self.C, self.COEFFS),
+                                   code2temp.temperature(d, k, self.C, self.COEFFS), delta=0.01)
+
+
+class ValidCodes(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = fit_file(self.folder.name)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def test_windows(self):
+        lo, hi = code2temp.CODE_VALID
+        self.assertEqual(code2temp.FAULT_CODES, (0, 0x3FFF))
+        self.assertTrue(0 < lo < code2temp.D50_VALID[0] < 2780 < code2temp.D50_VALID[1] < hi < 0x3FFF)
+        self.assertLess(round(2 ** 26 / code2temp.D50_VALID[0]), 2 ** 16)
+
+    def test_bad_trim_code_fails(self):
+        for d50 in ("1000", "16383", "0"):
+            r = cli("--fit", self.path, "--d50", d50, "2780")
+            self.assertEqual(r.returncode, 1, d50)
+            self.assertIn("D(50 C)", r.stderr)
+            self.assertEqual(r.stdout, "")
+
+    def test_fault_and_outside_codes_fail(self):
+        for d in ("0", "16383", "200", "9000"):
+            r = cli("--fit", self.path, "--d50", "2780", "2780", d)
+            self.assertEqual(r.returncode, 1, d)
+            self.assertIn(f"code {d} ", r.stderr)
+            self.assertEqual(r.stdout, "")
+        with self.assertRaises(ValueError):
+            code2temp.check_code(0x3FFF)
+
+    def test_far_reading_is_flagged(self):
+        # 24140 * 1500 / 2^26 - 1 = -0.4604, T = -78.39 C
+        r = cli("--fit", self.path, "--d50", "2780", "1500", "2780")
+        self.assertEqual(r.returncode, 0, r.stderr)
+        self.assertEqual(r.stdout.splitlines(), ["code 1500 -> -78.39 C  [outside -40 to 150 C]",
+                                                 "code 2780 -> 49.92 C"])
+        self.assertIn("warning: code 1500", r.stderr)
 
 
 class ConvRuns(unittest.TestCase):
@@ -84,8 +149,8 @@ class ConvRuns(unittest.TestCase):
             lines = r.stdout.splitlines()
             self.assertIn("1.8, 1.98 V", lines[0])
             self.assertIn("D(50) = 2500", lines[0])
-            self.assertEqual(lines[1:], [f"code 2750 at 1.8 volts, 27 C -> {T_2750:.2f} C",
-                                         f"code 2250 at 1.98 volts, 27 C -> {T_2250:.2f} C"])
+            self.assertEqual(lines[1:], [f"code 2750 at 1.8 volts, 27 C -> {T_2750_Q:.2f} C",
+                                         f"code 2250 at 1.98 volts, 27 C -> {T_2250_Q:.2f} C"])
 
     def test_run_title_with_passive_corners(self):
         with tempfile.TemporaryDirectory() as top:
@@ -98,6 +163,13 @@ class ConvRuns(unittest.TestCase):
             with self.assertRaises(ValueError):
                 code2temp.conv_runs(top)
             self.assertEqual(cli("--fit", fit_file(top), "--runs", top).returncode, 1)
+
+    def test_run_with_fault_code_fails(self):
+        with tempfile.TemporaryDirectory() as top:
+            conv_run(top, "tt_temp_27.0", "* run at tt, 1.8 V, 27 C", "code = 16383\n")
+            r = cli("--fit", fit_file(top), "--runs", top)
+            self.assertEqual(r.returncode, 1)
+            self.assertIn("fault code", r.stderr)
 
     def test_no_runs_fails(self):
         with tempfile.TemporaryDirectory() as top:

@@ -1,6 +1,7 @@
 """Short tests of bench/phase.py, the phase codes of a swept strobe."""
 import math
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -72,13 +73,13 @@ class PhaseSweep(unittest.TestCase):
         sweep(self.path, n=162, dt=0.1e-9, t_stb=(0.25 + 1.3 / 640) * T_RING, t0=1.0013e-6)
         res = phase.judge(phase.captures(self.path))
         self.assertEqual((res["missing_codes"], res["order_errors"]), (0, 0))
-        self.assertGreaterEqual(res["captures"], 158)
+        self.assertGreaterEqual(res["captures"], 160)
         self.assertAlmostEqual(res["widest_gap_ratio"], 0.244, delta=0.02)
         self.assertLess(abs(res["widest_step_ratio"] - 1.0), 0.3)
 
     def test_gap_known_answer(self):
         # a step of exactly a quarter period: four phases, gaps of 7.5 codes, 26 codes never seen
-        sweep(self.path, n=120, t_stb=0.25 * T_RING, t0=1.0013e-6)
+        sweep(self.path, n=170, t_stb=0.25 * T_RING, t0=1.0013e-6)
         res = phase.judge(phase.captures(self.path))
         self.assertAlmostEqual(res["widest_gap_ratio"], 7.5, delta=0.02)
         self.assertEqual(res["missing_codes"], 26)
@@ -136,6 +137,38 @@ class PhaseSweep(unittest.TestCase):
         sweep(self.path, n=20)
         with self.assertRaises(phase.MeasureError):
             phase.captures(self.path)
+
+    def test_one_capture_short_fails(self):
+        # a sweep one strobe edge short of the deck's leaves 159 captures
+        sweep(self.path, n=159, t_stb=(1.25 + 1.3 / 640) * T_RING, t0=1.0013e-6)
+        with self.assertRaisesRegex(phase.MeasureError, "only 159 captures"):
+            phase.captures(self.path)
+
+
+def spice_number(text):
+    m = re.fullmatch(r"([-+0-9.e]+)(meg|[fpnumk])?", text.lower())
+    scale = {None: 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    return float(m.group(1)) * scale[m.group(2)]
+
+
+class Deck(unittest.TestCase):
+    def test_final_time_covers_the_longer_sweep(self):
+        with open(os.path.join(HERE, "..", "bench", "phase.sp")) as f:
+            deck = f.read()
+        final = spice_number(re.findall(r"^tran\s+\S+\s+(\S+)\s*$", deck, re.M)[0])
+        normal, longer = re.findall(r"^\s*let ts = \((.+)\)\*tring\s*$", deck, re.M)
+        shortest = float(re.search(r"^if ts < (\S+)\s*$", deck, re.M).group(1))
+        stop = re.search(r"^let tstop = (.+)$", deck, re.M).group(1)
+
+        # just under 158.7 ns the strobe takes the longer period
+        def value(expr, **names):
+            return eval(expr, {"__builtins__": {}}, names)
+
+        tring = shortest / value(normal) * (1 - 1e-6)
+        self.assertAlmostEqual(tring, 158.7e-9, delta=0.05e-9)
+        tstop = value(stop, ts=value(longer) * tring, tring=tring)
+        self.assertGreater(tstop, 3.25e-6 + 160.5 * 1.25 * tring)
+        self.assertGreaterEqual(final, tstop)
 
 
 if __name__ == "__main__":

@@ -18,12 +18,14 @@ T_EN = 100e-9
 DT = 0.5e-9
 
 
-def ring_at(step_times, t_end, vdda=1.98, vring=1.04, n=15):
+def ring_at(step_times, t_end, vdda=1.98, vring=1.04, n=15, lost=None):
     """Rows of a ring held at ph_k = (k even) and started by en at T_EN: tap (j - 1) mod n toggles at the
-    j-th of step_times, each edge a 1 ns ramp, so a step crosses half the rail 0.5 ns after its time."""
+    j-th of step_times, each edge a 1 ns ramp, so a step crosses half the rail 0.5 ns after its time.
+    lost: a step whose crossing never happens."""
     toggles = [[] for _ in range(n)]
     for j, s in enumerate(step_times, start=1):
-        toggles[(j - 1) % n].append(s)
+        if j != lost:
+            toggles[(j - 1) % n].append(s)
     rows = []
     for i in range(int(round(t_end / DT)) + 1):
         t = i * DT
@@ -213,6 +215,12 @@ class SupplyWindow(unittest.TestCase):
         del times[300]
         with self.assertRaises(slopes.MeasureError):
             self.code(ring_at(times, 2.2e-6))
+
+    def test_lost_crossing_before_the_fit_fails(self):
+        # step 100 lies in the counted part before the fit, where the line cannot see it
+        rows = ring_at(two_speeds(5e-9, 5e-9, 1e-6, 2.2e-6), 2.2e-6, lost=100)
+        with self.assertRaisesRegex(slopes.MeasureError, "step 100 at 6.055e-07 s is on tap 10, not tap 9"):
+            self.code(rows)
 
     def test_no_ring_start_fails(self):
         rows = steady(5e-9, 2.2e-6)

@@ -1,4 +1,5 @@
 import bisect
+import random
 import math
 import os
 import subprocess
@@ -124,20 +125,20 @@ class WindowCode(Case):
 class Errors(unittest.TestCase):
     def test_known_errors_at_1v8(self):
         errors = {0: 0.40, 25: -0.15, 75: 0.25, 100: -0.60}
-        got = trim.trimmed_errors(part_codes(errors), *FIT, seed=1)
+        got = trim.trimmed_errors(part_codes(errors), *FIT)
         for t, e in errors.items():
             self.assertAlmostEqual(got[f"error_c_{t}"], e, places=6)
         self.assertAlmostEqual(got["error_c_50"], FIT[1][0] - 50, places=6)
 
     def test_gain_is_trimmed_out(self):
         errors = {0: 0.40, 100: -0.60}
-        plain = trim.trimmed_errors(part_codes(errors), *FIT, seed=1)
-        scaled = trim.trimmed_errors(part_codes(errors, d50=2 * 2776.0), *FIT, seed=1)
+        plain = trim.trimmed_errors(part_codes(errors), *FIT)
+        scaled = trim.trimmed_errors(part_codes(errors, d50=2 * 2776.0), *FIT)
         for name in plain:
             self.assertAlmostEqual(plain[name], scaled[name], places=6)
 
     def test_supply_ends_in_both_directions(self):
-        got = trim.trimmed_errors(part_codes({}, supply={1.62: +0.001, 1.98: -0.002}), *FIT, seed=1)
+        got = trim.trimmed_errors(part_codes({}, supply={1.62: +0.001, 1.98: -0.002}), *FIT)
         u = fit_inverse(100.0)
         slope = FIT[1][1] + 2 * FIT[1][2] * u
         self.assertAlmostEqual(got["error_supply_low_c_100"], 0.001 * (1 + u) * slope, delta=0.01)
@@ -145,55 +146,51 @@ class Errors(unittest.TestCase):
         self.assertGreater(got["error_supply_low_c_0"], 0)
         self.assertLess(got["error_supply_high_c_0"], 0)
 
-    def test_noise_at_reading_and_trim_in_both_directions(self):
+    def test_noise_rows_are_three_sigma_either_side(self):
+        errors = {0: 0.40, 100: -0.60}
+        got = trim.trimmed_errors(part_codes(errors), *FIT)
+        self.assertAlmostEqual(got["error_noise_high_c_50"] - got["error_c_50"], 3 * math.sqrt(2) * trim.CODE_NOISE_C,
+                               places=9)
+        for t in trim.TEMPS:
+            high = got[f"error_noise_high_c_{t}"] - got[f"error_c_{t}"]
+            low = got[f"error_c_{t}"] - got[f"error_noise_low_c_{t}"]
+            self.assertAlmostEqual(high, low, places=9)
+            self.assertGreater(high, 3 * trim.CODE_NOISE_C)
+
+    def test_noise_sigma_against_draws(self):
         c, coeffs = FIT
         d50 = 2776.0
-        k = c / d50
-        for z in (+1.0, -1.0):
-            reading = trim.noisy(d50 * 1.2, d50, c, coeffs, z, 0.1)
-            shift = trim.code2temp.temperature(reading, k, c, coeffs) - trim.code2temp.temperature(d50 * 1.2, k, c, coeffs)
-            self.assertAlmostEqual(shift, 0.1 * z, delta=0.002)
-            trimmed = trim.noisy(d50, d50, c, coeffs, z, 0.1)
-            shift = trim.code2temp.temperature(d50, c / trimmed, c, coeffs) - trim.code2temp.temperature(d50, k, c, coeffs)
-            self.assertAlmostEqual(shift, -0.1 * z, delta=0.002)
-
-    def test_noise_scale_over_seeds(self):
-        codes = part_codes({})
-        diffs = []
-        for seed in range(1, 2001):
-            got = trim.trimmed_errors(codes, *FIT, seed=seed)
-            diffs.append(got["error_noise_c_50"] - got["error_c_50"])
-        mean = sum(diffs) / len(diffs)
-        sigma = math.sqrt(sum((d - mean) ** 2 for d in diffs) / (len(diffs) - 1))
-        self.assertAlmostEqual(sigma / (math.sqrt(2) * trim.CODE_NOISE_C), 1.0, delta=0.06)
-        self.assertLess(abs(mean), 0.02)
-
-    def test_seed_is_fixed(self):
-        codes = part_codes({0: 0.3})
-        a = trim.trimmed_errors(codes, *FIT, seed=7)
-        b = trim.trimmed_errors(codes, *FIT, seed=7)
-        c = trim.trimmed_errors(codes, *FIT, seed=8)
-        self.assertEqual(a, b)
-        self.assertNotEqual(a["error_noise_c_0"], c["error_noise_c_0"])
-        self.assertEqual(a["error_c_0"], c["error_c_0"])
+        u = fit_inverse(100.0)
+        d = d50 * (1 + u)
+        rng = random.Random(5)
+        slope0, slope_u = trim.slope_c(0.0, coeffs), trim.slope_c(u, coeffs)
+        got = []
+        for _ in range(4000):
+            trimmed = d50 * (1 + rng.gauss(0, 1) * 0.1 / slope0)
+            read = d + rng.gauss(0, 1) * 0.1 * d50 / slope_u
+            got.append(trim.code2temp.temperature(read, c / trimmed, c, coeffs))
+        mean = sum(got) / len(got)
+        sigma = math.sqrt(sum((x - mean) ** 2 for x in got) / (len(got) - 1))
+        self.assertAlmostEqual(sigma / trim.noise_sigma_c(u, coeffs, 0.1), 1.0, delta=0.05)
+        self.assertGreater(trim.noise_sigma_c(u, coeffs, 0.1), trim.noise_sigma_c(fit_inverse(0.0), coeffs, 0.1))
 
     def test_missing_code_fails(self):
         codes = part_codes({})
         del codes[(75, 1.98)]
         with self.assertRaises(trim.MeasureError):
-            trim.trimmed_errors(codes, *FIT, seed=1)
+            trim.trimmed_errors(codes, *FIT)
 
     def test_missing_trim_code_fails(self):
         codes = part_codes({})
         del codes[(50, 1.8)]
         with self.assertRaises(trim.MeasureError):
-            trim.trimmed_errors(codes, *FIT, seed=1)
+            trim.trimmed_errors(codes, *FIT)
 
     def test_dead_ring_fails(self):
         codes = part_codes({})
         codes[(0, 1.62)] = 0.0
         with self.assertRaises(trim.MeasureError):
-            trim.trimmed_errors(codes, *FIT, seed=1)
+            trim.trimmed_errors(codes, *FIT)
 
 
 class Post(Case):
@@ -208,12 +205,8 @@ class Post(Case):
                     self.write(trim.wave_name(t, v), text)
         self.write("run.log", "Total elapsed time (seconds) = 251.5 \n")
 
-    def post(self, seed="3"):
-        env = dict(os.environ)
-        env.pop("SIGNOFF_SEED", None)
-        if seed is not None:
-            env["SIGNOFF_SEED"] = seed
-        return subprocess.run([sys.executable, SCRIPT, "post", self.dir], capture_output=True, text=True, env=env)
+    def post(self):
+        return subprocess.run([sys.executable, SCRIPT, "post", self.dir], capture_output=True, text=True)
 
     def test_figures(self):
         self.fill()
@@ -225,7 +218,9 @@ class Post(Case):
         for t in trim.TEMPS:
             self.assertAlmostEqual(float(got[f"error_c_{t}"]), a0 - t, places=3)
             self.assertAlmostEqual(float(got[f"error_supply_low_c_{t}"]), a0 - t, places=3)
-            self.assertLess(abs(float(got[f"error_noise_c_{t}"]) - (a0 - t)), 0.6)
+            self.assertGreater(float(got[f"error_noise_high_c_{t}"]), a0 - t + 0.3)
+            self.assertLess(float(got[f"error_noise_low_c_{t}"]), a0 - t - 0.3)
+        self.assertEqual(got["conversions_read"], "15")
         self.assertAlmostEqual(float(got["code_t0_v1.62"]), 2 * N * 5.74e6 * (trim.T_WINDOW + 120e-9), delta=0.05)
 
     def test_missing_waveform_fails(self):
@@ -241,17 +236,13 @@ class Post(Case):
         self.assertEqual(done.returncode, 1)
         self.assertIn("Total elapsed time", done.stderr)
 
-    def test_missing_seed_fails(self):
+    def test_lost_step_fails_and_names_the_conversion(self):
         self.fill()
-        self.assertEqual(self.post(seed=None).returncode, 1)
-        self.assertEqual(self.post(seed="x1").returncode, 1)
-
-    def test_run_without_mismatch_draws_seed_0(self):
-        self.fill()
-        nominal, zero = self.post(seed=""), self.post(seed="0")
-        self.assertEqual(nominal.returncode, 0, nominal.stderr)
-        self.assertEqual(nominal.stdout, zero.stdout)
-
+        self.write(trim.wave_name(75, 1.62), ring_text(5.74e6, 120e-9, lost=200))
+        done = self.post()
+        self.assertEqual(done.returncode, 1)
+        self.assertIn("waves_t75_v1.62.txt", done.stderr)
+        self.assertNotIn("conversions_read", done.stdout)
 
 if __name__ == "__main__":
     unittest.main()

@@ -23,8 +23,9 @@ the rail.
 - The stage pfets' n-well is tied to vp, so V_ring does not depend on VDDA through the body effect.
 - Headroom: V_ring = 1.18 V at ss, 0 C leaves ~0.4 V across the feed at VDDA = 1.59 V.
 - The rail settles within ~2.5 us of ring_en: on the drawn core the period fitted over 2.5-4.5 us is within
-  0.02% of that over 10-16 us (supply bench, tt, 27 C). The supply bench therefore counts the steps of the
-  first 4.5 us and carries the rest of the 16 us window at the settled period.
+  0.02% of that over 10-16 us (supply bench, tt, 27 C). The supply bench counts the steps of the first
+  2.5 us, fits the settled period to the steps from 1.5 us on (the trim bench's window) and carries the rest
+  of the 16 us window at that period.
 
 A starving device per stage was tried first and dropped: at the reference's unit size (20-40 um^2 of gate)
 it falls into triode while its stage is idle and dumps ~100-170 fF of channel charge onto a ~20 fF tap

@@ -25,20 +25,31 @@ before the fit are counted, so D includes the start offset. Then
 
 through model/code2temp.py and the committed fit, and the error is T minus the run's temperature.
 
-The noise rows add the code noise at the trim and at each 1.8 V reading: one Gaussian draw each, 0.095 C rms
-(the noise bench's code_noise at tt), turned into steps through the fit's local slope. The draws are seeded
-with the sample's SIGNOFF_SEED (0 in the run without mismatch), so the figures repeat.
+The noise rows add the code noise of one conversion at the trim and one at the reading, 0.095 C rms each
+(the noise bench's code_noise at tt). A reading at u moves by the reading's own noise, and by the trim's
+through k: a trim code off by a fraction e moves u by -(1 + u) e. So a part's noise at u is
+
+    sigma_n(u) = 0.095 C * sqrt(1 + (s(u) (1 + u) / s(0))^2),   s(u) = dT/du of the fit,
+
+0.124 C at 0 C, 0.134 C at 50 C and 0.146 C at 100 C with the committed fit. Every part prints its error plus and minus 3 sigma_n, and the noise
+rows judge those values over the parts as the other rows do. The noise is thereby added to the mismatch term
+linearly, |mean| + 3 sigma + 3 sigma_n, which bounds the root-sum-square from above. So the noise rows never
+read below the rows without noise, and no figure depends on a noise draw.
 
 | rows | figure | reading |
 |---|---|---|
 | trim_error_0c ... _100c | trim.error_c_T | at 1.8 V |
 | trim_error_supply_low_0c ... _100c | trim.error_supply_low_c_T | at 1.62 V |
 | trim_error_supply_high_0c ... _100c | trim.error_supply_high_c_T | at 1.98 V |
-| trim_error_noise_0c ... _100c | trim.error_noise_c_T | at 1.8 V, with noise at trim and reading |
+| trim_error_noise_high_0c ... _100c | trim.error_noise_high_c_T | at 1.8 V, plus 3 sigma_n |
+| trim_error_noise_low_0c ... _100c | trim.error_noise_low_c_T | at 1.8 V, minus 3 sigma_n |
+| trim_conversions_read | trim.conversions_read | 15 a part (binding) |
 
-Every row is a stretch row at tt with 16 samples, judged as mean -+ 3 sigma within -1 to +1 C. There is one
-row a temperature because one run covers all five, and the worst row is the figure. At 50 C and 1.8 V every
-part reads a0 exactly, so that row is left out (signoff refuses a figure that mismatch does not move).
+The error rows are stretch rows at tt with 16 samples, judged as mean -+ 3 sigma within -1 to +1 C. There is
+one row a temperature because one run covers all five, and the worst row is the figure. At 50 C and 1.8 V
+every part reads a0 exactly, so that row is left out, and so are the noise rows there (each part then prints
+the same +-0.40 C). trim_conversions_read binds: a part whose deck fails, or whose conversion has a step off
+its tap, or a missing or unreadable wave file, prints no figure, and the run fails.
 
 ## The transient behind D
 When the ring starts, its rail falls from VDDA to V_ring within the first period (80 ns against 174 ns
@@ -58,7 +69,8 @@ The 3-4.5 us references themselves scatter by ~0.05 C, so the window used is at 
 settling term fitted from 0.3 us was tried and dropped: the fitted time constant moved D by 0.1-0.3%.
 
 The start offset cannot be left out. It is 136, 123 and 115 ns at 0, 50 and 100 C (1.8 V), and 2N f Tw
-alone would read 0.22 C high at 0 C and 0.13 C low at 100 C.
+alone would read 0.22 C low at 0 C and 0.13 C high at 100 C, where the offset is larger and smaller than at
+the trim.
 
 The largest step is 1 ns. At 2 ns the bench's readings of the part without mismatch moved by up to 1.0 C
 (0 C, 1.8 V), and in probe runs at 1.5 ns by 0.43 C (0 C) against 1 ns. Gear integration at 2 ns read 0.6%
