@@ -36,33 +36,34 @@ through d_cosim (Icarus), its outputs driving kit cells on VDD (bench/mrt_ctrl_i
 | row (the specification's limit) | limit | worst, where | status |
 |---|---|---|---|
 | function_tt: code against the steps counted on the ring's own waveform, tt at 0/27/100 C | <= 2 steps | 0 | met |
-| function: the same at every corner, 0/27/100 C | <= 2 steps | 1 (ss, 27 C) | met |
-| active_current at 1.8 V, 27 C, tt | <= 40 uA | 9.46 uA | met |
+| function: the same at every corner, 0/27/100 C | <= 2 steps | 1 (ss, 0 C) | met |
+| active_current at 1.8 V, 27 C, tt | <= 40 uA | 10.08 uA | met |
 | powerdown_current, analog half with header | <= 200 nA | 4.73 nA (ff, 1.98 V, 100 C) | met |
 | wake_time, from the wake pin to the first code | <= 25 us | 19.89 us (ss, 100 C) | met |
 | wake_time_ramp, after a supply ramp from 0 V | <= 25 us | 19.64 us (ss) | met |
 | ring_tc, smallest local TC over 0-100 C | >= 0.25 %/C | 0.297 %/C (ss, 1.62 V) | met |
-| resolution, steps per window at 0 C, 1.62 and 1.98 V | >= 1600 | 1927 (ss, 1.98 V) | met |
+| resolution, steps per window at 0 C, 1.62 and 1.98 V | >= 1600 | 1921 (ss, 1.98 V) | met |
 | supply_sensitivity at 27 C, from counted windows | <= 0.4 C/mV | 0.015 C/mV (sf) | met |
-| cal_error after the one-point correction at 50 C, 1.8 V (model) | <= 5 C | 2.09 C (ff) | met |
-| model_agreement, model against transistors at 0 and 100 C | <= 1 % | 0.44 % (ff) | met |
+| cal_error after the one-point correction at 50 C, 1.8 V (model) | <= 5 C | 2.02 C (ff) | met |
+| model_agreement, model against transistors at 0 and 100 C (conversions at 2 ns, whose step error is -0.27 to +0.44 %; doc/mrt_model.md) | <= 1 % | 0.44 % (ff); 0.32 % (fs) against 1 ns conversions, once | met |
 | bias_startup | >= 1 | 1 at every corner | met |
 | logic_bench, failed checks around the model (4726 checks) | 0 | 0 | met |
 | logic_reset, unknown outputs after reset, RTL and netlist | 0 | 0 | met |
 | flow_setup_slack / flow_hold_slack, slow and fast corners, 5% derate | >= 0 ns | 17.9 ns / 0.193 ns | met |
 | flow_violations, routing and antenna | 0 | 0 | met |
-| cal_error_stretch (stretch) | <= 2 C | 2.09 C (ff, res low) | missed (stretch) |
-| mismatch_spread (stretch), 30 samples at 27 C | <= 2 % | 2.43 % | missed (stretch) |
-| function_ss_hot (own row): ss, 100 C, 1.98 V, where the taps swing farthest below VDDA | <= 2 steps | 0 | met |
+| cal_error_stretch (stretch) | <= 2 C | 2.02 C (ff, res low) | missed (stretch) |
+| mismatch_spread (stretch), 30 samples at 27 C | <= 2 % | 2.46 % | missed (stretch) |
+| function_ss_hot (own row): ss, 100 C, 1.98 V, where the taps swing farthest below VDDA | <= 2 steps | 1 | met |
 | ready_stuck (own row): rdy with the start-up branch cut | <= 0.3 V | 14 uV (ff) | met |
 | ready_margin (own row): ready trip over the reference's current | <= 0.6 | 0.21 (sf); 0.47 at the crossings | met |
 | phase_sweep, phase_order (own rows): every phase code, in order, strobe swept at 0 C | 0 / 0 | 0 / 0 at every corner and supply end | met |
 | rewake_repeat / rewake_function (own rows): kept request | <= 0.25 % / <= 2 steps | 0 % / 0 steps (tt) | met |
 | logic_reset_values (own row): outputs at their reset values | 0 | 0 | met |
-| cal_error_crossings (own row): the correction at ten device/passive crossings | <= 5 C | 2.89 C (ss, res low) | met |
+| cal_error_crossings (own row): the correction at ten device/passive crossings | <= 5 C | 2.80 C (ss, res low) | met |
 | code_noise (own row, printed): code noise, estimate from .noise with the poly resistor's thermal noise | - | 0.095-0.100 C rms | printed |
-| model_ratio_agreement (own row, stretch): the model against the transistors in the correction's terms, tt | <= 1 C | 0.30 C | met (stretch) |
-| trim_error_* (own rows, stretch): trimmed error, 16 mismatch parts at tt, \|mean\| + 3 sigma, worst over 0-100 C | <= 1 C | 2.47 C (100 C); 4.39 C read at 1.98 V; 2.44 C with noise | missed (stretch) |
+| model_ratio_agreement (own row, stretch): the model against the transistors in the correction's terms, tt | <= 1 C | 0.41 C (100 C) | met (stretch) |
+| trim_conversions_read (own row): every conversion of every trim part read, no step off its tap | 15 a part | 15 in all 16 parts | met |
+| trim_error_* (own rows, stretch): trimmed error, 16 mismatch parts at tt, \|mean\| + 3 sigma, worst over 0-100 C | <= 1 C | 2.57 C (100 C); 4.45 C read at 1.98 V; 3.01 C with noise | missed (stretch) |
 | logic_leakage (own row, printed): the control's idle leakage, flow's fast corner | - | 3739 nA | printed |
 
 ## Accuracy after the one-point trim
@@ -70,22 +71,28 @@ through d_cosim (Icarus), its outputs driving kit cells on VDD (bench/mrt_ctrl_i
 Each part is trimmed once at 50 C and 1.8 V: the host keeps k = C / D(50) and reads T from k D through the
 committed typical fit (model/code2temp.py; the datasheet gives k's format and the procedure). Measured on
 transistors over 16 fixed-seed mismatch parts at tt (trim bench, doc/mrt_trim.md), as |mean| + 3 sigma of
-the trimmed error, worst over 0-100 C:
+the trimmed error, worst over 0-100 C, the accuracy is +-4.4 C over the specified supply of 1.62-1.98 V and
++-2.6 C at 1.8 V (3 sigma, 16 samples, tt, one-point trim at 50 C):
 
 | term | figure | aim |
 |---|---|---|
-| mismatch, read at 1.8 V | +-2.5 C (3 sigma, 16 samples, tt, 1.8 V, one-point trim at 50 C) | 1 C, missed |
-| with the code noise at trim and readout (0.095 C rms each) | +-2.4 C | 1 C, missed |
-| supply: read at 1.62 V / 1.98 V after the trim at 1.8 V | +-4.0 C / +-4.4 C (mean +2.2 C / -2.3 C) | printed |
-| resistor corner, systematic (tt devices, res low / high) | 2.41 C / 1.68 C | printed |
+| mismatch, read at 1.8 V | +-2.6 C (100 C; 2.1 C at 0 C) | 1 C, missed |
+| with the code noise at trim and readout (3 sigma of 0.095 C rms each, added linearly) | +-3.0 C | 1 C, missed |
+| over the supply: read at 1.62 V / 1.98 V after the trim at 1.8 V | +-4.2 C / +-4.4 C (mean +2.3 C / -2.4 C) | printed |
+| resistor and capacitor corner, systematic (model, tt devices, res low / high) | 2.35 C / 1.77 C | printed |
 
 The mismatch term grows towards both ends of the range, since a threshold offset in the reference is a
 larger or smaller fraction of I R as the temperature moves from the trim point; the reference's redesign for
 the trimmed error is the next step (signoff/pending). The supply term is the raw code's supply sensitivity
-(0.010-0.015 C/mV) seen across 180 mV; a host that trims and reads at one supply does not see it. The
-resistor-corner term is the one-point residual of the tc bench at tt devices with each resistor corner
-(make crossings of 2026-12-24, doc/crossings.md): the trim removes a gain, not the change of the curve's
-shape that the poly sheet brings.
+(0.011-0.015 C/mV) seen across 180 mV; a host that trims and reads at one supply does not see it, and the
+reference's cascodes are to take it up (signoff/pending, supply_term). The resistor-corner term is the
+correction's largest error over 0-100 C at tt devices with each resistor and capacitor corner
+(cal_error_crossings at tt_rl and tt_rh, the model with its parameters from block runs there): the trim
+removes a gain, not the change of the curve's shape that the poly sheet brings. The bench's own error is
+stated in doc/mrt_trim.md: its 1 ns step leaves 0.04 C at 1.8 V and 0.13 C at the supply ends against
+0.5 ns, and its extrapolation of the window from 1.5-2.5 us is within 0.04 C of a counted 16 us window
+after the trim. Every figure in this section is from the CI run named below, but those two, which are from
+one-off runs of a17793b outside CI.
 
 Power-down current of the macro as a whole: the analog half draws 4.73 nA at ff, 1.98 V, 100 C and the
 control leaks 3739 nA at the flow's fast corner (ff, 100 C, 1.95 V; the kit's hd cells, ~35 nW a
@@ -93,52 +100,67 @@ flip-flop), 3.74 uA in all. The macro is therefore not sub-microamp in power-dow
 analog half is; the control's leakage is reported and not bound (review table, R25). The own row
 logic_leakage prints it, and the locked goal on the control's leakage reads that row.
 
-Figures from `.ci/run` (`make test`) on a clean clone of aabb93a with an empty HOME, 2026-12-24, `make test`
-2661 s (44 min on 8 cores): every bench at the five corners tt, ss (1.62 V, 0 C, res and cap high), ff
+Figures from `.ci/run` (`make test`) on a clean clone of c760051 with an empty HOME, 2026-12-25, `make test`
+2283 s (38 min on 8 cores): every bench at the five corners tt, ss (1.62 V, 0 C, res and cap high), ff
 (1.98 V, 100 C, res and cap low), sf and fs, 30 mismatch samples of the conversion and 16 of the trim bench.
 Verdicts: SIGNOFF PASS for all six configurations (every binding row met, rebuilt and faults pass; the
-lock is compared where the locked copy is present, `signoff lock` passes in the working tree). The later
-commits change only documents and the pending list. configurations. Transistor figures are from the ring, the restorers and the latches extracted from their
-drawn layout (C only), the reference, ready detector and header as schematics with junction areas, and the
-kit cells extracted from the kit's layout; signoff prints "met on the schematic" for these rows because part
-of the macro is still schematic. cal_error and model_agreement come from the real-number model
+lock is compared where the locked copy is present, `signoff lock` passes in the working tree). The commit
+after it changes documents only (README, the datasheet and its plots, the notes in doc/, the review table
+and the pending list). Transistor figures are from the ring, the restorers and the latches extracted from
+their drawn layout (C only), the reference, ready detector and header as schematics with junction areas, and
+the kit cells extracted from the kit's layout; signoff prints "met on the schematic" for these rows because
+part of the macro is still schematic. cal_error and model_agreement come from the real-number model
 (doc/mrt_model.md) with its parameters from block runs on transistors at each corner. Each drawn leaf also
 passes its own configuration (signoff/mrt_ring.toml, mrt_restore.toml, mrt_latch.toml: drc, lvs, pex and one
 row); the reference and ready detector hold their rows at eight crossings of passives against transistors
 (signoff/mrt_bias_crossings.toml) and the correction its row at ten (signoff/mrt_cal_crossings.toml). The
-datasheet, doc/datasheet.md, is made from the same run. The crossings outside CI are in doc/crossings.md,
-the review table in doc/design_review.rst, the failures met in doc/failures.md.
+datasheet, doc/datasheet.md, is made from the same run (`make datasheet`). The crossings outside CI are in
+doc/crossings.md, the review table in doc/design_review.rst, the failures met in doc/failures.md.
 
 ## Bench costs
-CPU time of every bench run in that CI run, as bench/costs.py prints it at the end of `make test` (each run
-prints its own run_s; conversions under eight-way load took 1.1-2.8 min against ~1.2 min alone):
+Minutes each bench run held a core in that CI run, as bench/costs.py prints them at the end of `make test`.
+A deck's figure is its ngspice process's time from start to end (`rusage totalcputime`, which prints elapsed
+time, not CPU time), so it grows with the machine's load: a 2 ns conversion that takes 79 s of CPU alone
+printed 266-302 s inside the CI run of a17793b. A command bench (model, agree, cal) prints the CPU time of
+the simulations it runs on several cores at once. Each bench's runs are split by the rows they serve: binding, or stretch only (the
+trim bench's row trim_conversions_read only guards its stretch rows).
 
-| configuration | bench | runs | minutes a run | core-minutes |
-|---|---|---|---|---|
-| mamringtherm | conv | 57 | 1.12-2.83 | 98.9 |
-| mamringtherm | trim | 16 | 3.76-4.97 | 70.3 |
-| mamringtherm | model | 5 | 5.51-6.49 | 29.3 |
-| mamringtherm | tc | 5 | 4.52-6.09 | 26.3 |
-| mamringtherm | supply | 5 | 3.87-5.87 | 24.3 |
-| mamringtherm | phase | 10 | 1.59-2.17 | 19.8 |
-| mrt_cal_crossings | cal | 10 | 1.67-2.47 | 19.1 |
-| mamringtherm | ramp | 5 | 1.77-2.22 | 10.0 |
-| mamringtherm | agree | 1 | 9.45 | 9.4 |
-| mamringtherm | cal | 5 | 1.64-2.06 | 9.4 |
-| mamringtherm | cal, fault fault_circuit_model | 5 | 1.52-1.83 | 8.6 |
-| mamringtherm | noise | 5 | 0.88-1.25 | 5.0 |
-| mamringtherm | pd | 5 | 0.64-0.88 | 3.8 |
-| mamringtherm | rewake | 1 | 2.70 | 2.7 |
-| mrt_bias_crossings | bias, fault ready_floor_short | 8 | 0.25-0.55 | 2.7 |
-| mamringtherm | flow | 1 | 2.57 | 2.6 |
-| mrt_bias_crossings | bias | 8 | 0.27-0.32 | 2.4 |
-| mamringtherm | bias | 5 | 0.27-0.42 | 1.7 |
-| mrt_restore, mrt_ring, mrt_latch | restore, ring, latch | 9 | 0.19-0.53 | 3.4 |
-| mamringtherm | logic, logic fault, logic_reset | 3 | 0.07-0.43 | 0.9 |
-| all | | | | 350.5 |
+| configuration | bench | rows | runs | minutes a run | core-minutes |
+|---|---|---|---|---|---|
+| mamringtherm | trim | stretch | 16 | 2.66-3.36 | 50.1 |
+| mamringtherm | conv | stretch | 30 | 1.07-4.54 | 45.6 |
+| mamringtherm | conv | binding | 27 | 1.33-2.52 | 44.0 |
+| mamringtherm | model | binding | 5 | 6.46-7.32 | 34.1 |
+| mamringtherm | phase | binding | 10 | 2.17-3.86 | 30.0 |
+| mamringtherm | tc | binding | 5 | 2.54-3.02 | 14.0 |
+| mrt_cal_crossings | cal | binding | 10 | 1.12-1.41 | 12.4 |
+| mamringtherm | agree | stretch | 1 | 12.08 | 12.1 |
+| mamringtherm | supply | binding | 5 | 1.36-1.94 | 8.1 |
+| mamringtherm | ramp | binding | 5 | 1.21-1.63 | 7.1 |
+| mamringtherm | cal | binding | 5 | 1.25-1.58 | 7.1 |
+| mamringtherm | cal, fault fault_circuit_model | binding | 5 | 1.21-1.45 | 6.8 |
+| mrt_restore | restore | binding | 3 | 1.28-1.51 | 4.3 |
+| mamringtherm | flow | binding | 1 | 4.22 | 4.2 |
+| mamringtherm | noise | stretch | 5 | 0.76-1.00 | 4.2 |
+| mamringtherm | pd | binding | 5 | 0.56-0.85 | 3.6 |
+| mamringtherm | rewake | binding | 1 | 3.49 | 3.5 |
+| mrt_bias_crossings | bias, fault ready_floor_short | binding | 8 | 0.29-0.46 | 3.0 |
+| mrt_ring | ring | binding | 3 | 0.80-1.02 | 2.7 |
+| mamringtherm | bias | binding | 5 | 0.33-0.50 | 2.1 |
+| mrt_bias_crossings | bias | binding | 8 | 0.24-0.28 | 2.0 |
+| mrt_latch | latch | binding | 3 | 0.24-0.39 | 1.0 |
+| mamringtherm | logic | binding | 1 | 0.75 | 0.8 |
+| mamringtherm | logic, fault fault_logic | binding | 1 | 0.42 | 0.4 |
+| mamringtherm | logic_reset | binding | 1 | 0.05 | 0.1 |
+| all | | binding | | | 191.1 |
+| all | | stretch | | | 112.0 |
+| all | | | | | 303.1 |
 
-make test took 44 min, against an aim of 30 min on this host (signoff/pending, ci_budget). The binding
-rows' conversions alone are 99 core-minutes, and the trim bench, new here, 70.
+make test took 38 min (2283 s), against an aim of 30 min on this host (signoff/pending, ci_budget). The
+machine's eight cores were busy for 262 CPU-minutes of that run (user time), so even a perfect packing of
+today's work would take 33 min. Of the 303 core-minutes, 191 serve binding rows and 112 stretch rows. The
+locked rows' 57 conversions take 90 (44 binding, and 46 for the 30 mismatch samples of the stretch row
+mismatch_spread), the trim bench 50 and the agree bench 12.
 
 ![One conversion at typical](doc/conv_tt.png)
 
@@ -157,10 +179,12 @@ comes, the ring runs 64 clock periods, the strobe latches the taps and done mark
     make layout-plot   doc/core_layout.png from the built GDS (KLayout's Python module)
     make crossings     each block's bench at the crossings of the ranges, once, outside CI
     make fit      model/fit.txt, the one-point correction's typical fit, from the cal bench at tt
-    make datasheet [RUN=build/signoff/mamringtherm]   doc/datasheet.md and its curves from a signoff run
+    make datasheet [RUN=build/signoff/mamringtherm] [CROSSINGS=build/signoff/mrt_cal_crossings]
+                  doc/datasheet.md and its curves from a signoff run and the cal run at the crossings
     sh flow/run.sh     the control through the kit's stock OpenROAD flow alone (build/flow)
     python3 model/code2temp.py --d50 D50 CODE ...   a host's reading: the temperature of each code for a part
-                  whose code at 50 C is D50
+                  whose code at 50 C is D50, through the fixed-point k; fault codes (0, 0x3FFF) and codes
+                  or D(50) outside the valid window are refused
 
 `signoff` is the project's sign-off tool and the project needs it (with ngspice 45 and its Icarus bridge,
 Icarus Verilog, Magic, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Python 3 and the SKY130
@@ -174,7 +198,7 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is on the pend
 | clk | in | 4 MHz reference; defines the window; gated inside while idle |
 | rst_n | in | asynchronous reset; forces power-down |
 | wake | in | a rising edge of any width requests one conversion; captured asynchronously; a request while busy is kept and served next |
-| code[13:0] | out | raw code: phase steps from ring start to strobe; held until the next code; saturates at all ones |
+| code[13:0] | out | raw code: phase steps from ring start to strobe; held until the next code; saturates at all ones. 0 and 0x3FFF are fault codes, a valid code lies in 1380-5600, and a host drops any other |
 | valid | out | high once a code has landed since reset |
 | done | out | one clk period high when a new code lands |
 | err | out | high when the last request failed (bias-ready timeout, 24 cycles); code keeps its old value |
@@ -193,7 +217,7 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is on the pend
   the leaves' own ring, restore, latch, core) and mrt_analog_held.spice, the analog half as the frequency
   benches run it with the strobe held low (less the isolation cells of the latched taps); steps.py (the step
   count on the ring's own waveform), slopes.py (tc and supply slopes), phase.py (the phase sweep), noise.py (the code's noise), trim.py (the
-  trimmed error of each part), runtime.py (each run's CPU time) and costs.py (the table of bench costs), with
+  trimmed error of each part), runtime.py (each run's time on its core) and costs.py (the table of bench costs), with
   their tests in tests/; the logic bench (logic_tb.sv, logic.sh) and the reset test (reset_tb.sv, reset.sh).
 - crossings/: the crossing corners (outside CI) and table.py, which makes the crossings table.
 - signoff/: the macro's configuration (mamringtherm.toml), an unchanged copy of the locked limits, the

@@ -230,3 +230,38 @@ iterations, 472 s against 537 s for three conversions at 27 C) and ramp at 4 ns 
 against 145 s); and the rows with the longest runs come first in signoff/mamringtherm.toml, since signoff
 starts runs in the rows' order. Each figure is from runs at tt (ramp at ss) side by side with the decks of
 8e1cebe, working tree of 2026-12-25.
+
+## 2026-12-25 (the trim bench as a judge)
+
+**The noise rows drew one noise sample a part.** Each part added one Gaussian draw of the code noise at the
+trim and one at the reading, so 16 draws moved the rows by ~0.1 C and could read below the rows without
+noise (sigma 0.68 C with noise against 0.70 C without at 100 C, CI of aabb93a). Fix: each part prints its
+error plus and minus three standard deviations of the noise at trim and reading, taken through the fit's
+local slope (doc/mrt_trim.md); the rows add the noise to the mismatch term linearly and can no longer read
+below the rows without it.
+
+**A crash of the trim bench signed off.** Every trim row is a stretch row, and a stretch row's failure is a
+note, so a lost step or a dead ring in any part ended PASS. Fix: the binding row trim_conversions_read.
+
+**The phase sweep's long branch did not fit its transient.** Below a ring period of 158.7 ns the strobe
+repeats every 5/4 periods and the sweep needs ~35 us, in a 20 us transient. The sweep also stopped half a
+strobe period after its last capture, which could leave the last captures without a ring edge after them.
+Fix: a 36 us final time (the stop ends every run where its sweep ends) and one more ring period after the
+sweep; phase.py fails under 160 captures. At tt, 0 C the sweep read 163 and 164 captures.
+
+**The supply windows had no tap-order check.** A lost crossing would have shifted the code by a step.
+Fix: slopes.py checks that every step falls on its tap in turn, as the trim bench does.
+
+**The trim note gave the start offset's sign reversed.** Leaving the offset out reads low at 0 C (the offset
+is larger there than at the trim) and high at 100 C; the note now says so, 0.18 C and 0.16 C.
+
+**CI still over its 30-minute aim after the held analog half (third attempt).** make test took 2282 s (38
+min) in the clean-clone CI of a17793b, against 44 min before it, with 301 core-minutes occupied and 261
+CPU-minutes of user time on 8 cores. The runs kept seven to ten cores busy from the second minute to the
+thirty-fourth, so the time is the work itself, not its packing: 261 CPU-minutes need 33 min on 8 cores even
+when packed perfectly. Tried: the short own rows (phase, rewake, noise, bias, flow) ahead of the trim bench's
+16 parts, so that the run ends on parts of ~3 min rather than on one long run. The clean-clone CI of c760051
+took 2283 s, the same. Not reached: what is left is the locked rows' 57 conversions (90 core-minutes, their
+count fixed by the locked samples), the trim bench's 16 parts (50, at the 1 ns step the bench's own error
+needs), the model bench's conversions (34) and the phase sweep (30). A further cut needs a conversion deck
+that runs faster within its stated tolerance; ci_budget stays pending with 38 min.

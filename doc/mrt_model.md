@@ -89,22 +89,41 @@ finer than the conv deck's own 3 ns):
 
 | corner | 0 C: model / transistors | 100 C: model / transistors | agree_pct |
 |---|---|---|---|
-| tt, 1.8 V | 2278 / 2285 | 3291 / 3279 | 0.37 |
+| tt, 1.8 V | 2276 / 2285 | 3291 / 3279 | 0.39 |
 | ss, 1.62 V | 1966 / 1969 | 2800 / 2791 | 0.32 |
-| ff, 1.98 V | 2773 / 2765 | 4085 / 4067 | 0.44 |
+| ff, 1.98 V | 2772 / 2765 | 4085 / 4067 | 0.44 |
 | sf, 1.8 V | 2177 / 2175 | 3150 / 3145 | 0.16 |
-| fs, 1.8 V | 2381 / 2371 | 3433 / 3421 | 0.42 |
+| fs, 1.8 V | 2381 / 2371 | 3434 / 3421 | 0.42 |
+
+The model bench keeps the 2 ns step, where a conversion took 79 s of CPU against 113 s at 1 ns (tt,
+0 C). Its error was measured once at every corner against 1 ns: the conv deck with its tran line at 1 ns,
+`signoff sim signoff/mamringtherm.toml conv --corner C --samples 0 --at temp=T --at vdd=V`, commit a17793b,
+2026-12-25, outside CI, with the model's codes and the 2 ns codes from the CI run of that commit (the same
+as in the CI run of c760051 above).
+
+| corner | 0 C: 2 ns / 1 ns | 100 C: 2 ns / 1 ns | 2 ns against 1 ns | agree_pct at 2 ns / at 1 ns |
+|---|---|---|---|---|
+| tt, 1.8 V | 2285 / 2275 | 3279 / 3282 | +0.44 / -0.09 % | 0.39 / 0.27 |
+| ss, 1.62 V | 1969 / 1964 | 2791 / 2793 | +0.25 / -0.07 % | 0.32 / 0.25 |
+| ff, 1.98 V | 2765 / 2770 | 4067 / 4078 | -0.18 / -0.27 % | 0.44 / 0.17 |
+| sf, 1.8 V | 2175 / 2175 | 3145 / 3143 | 0.00 / +0.06 % | 0.16 / 0.22 |
+| fs, 1.8 V | 2371 / 2377 | 3421 / 3423 | -0.25 / -0.06 % | 0.42 / 0.32 |
+
+The 2 ns step moves the code by -0.27 to +0.44%, with a sign that changes between corners, so
+model_agreement read at 2 ns carries up to ~0.45% of step error beside its 1% limit. Against the 1 ns
+conversions the model reads high at all ten points, by 0.04-0.32%, and model_agreement would be 0.32% at
+worst (fs). All ten 1 ns conversions had code_error_steps 0.
 
 The model's wake time is 19.14-19.64 us, against 19.39-19.89 us from the transistors (conv), which also
 count the wake pin's buffer and the d_cosim bridge.
 
 In the correction's terms (agree bench, tt, 1.8 V; each set of codes trimmed with its own D(50) and read
 through the fit; the conversions at the block runs' 1 ns step) the model and the transistors differ by
--0.11, -0.07 and +0.30 C at 0, 35 and 100 C: model 2278 / 2629 / 2780 / 3291 against 2275 / 2625 / 2775 /
+-0.23, -0.08 and +0.41 C at 0, 35 and 100 C: model 2276 / 2628 / 2779 / 3291 against 2275 / 2625 / 2775 /
 3282 at 0 / 35 / 50 / 100 C. Against conv's codes at 2 ns the difference was 1.44 C at 0 C
 (doc/failures.md).
 
-The correction leaves 0.07 C at tt, 1.83 C at ss, 2.09 C at ff, 0.28 C at sf and 0.73 C at fs (cal bench,
-1.8 V), and 0.26-2.89 C at the ten crossings of devices against passives (signoff/mrt_cal_crossings.toml,
-worst ss with res low). Every figure here is from the clean-clone CI run of aabb93a, 2026-12-24
-(`.ci/run`, `signoff run`).
+The correction leaves 0.08 C at tt, 1.82 C at ss, 2.02 C at ff, 0.37 C at sf and 0.74 C at fs (cal bench,
+1.8 V), and 0.33-2.80 C at the ten crossings of devices against passives (signoff/mrt_cal_crossings.toml,
+worst ss with res low). Every figure here but the step study above is from the clean-clone CI run of
+c760051, 2026-12-25 (`.ci/run`, `signoff run`).

@@ -31,10 +31,10 @@ through k: a trim code off by a fraction e moves u by -(1 + u) e. So a part's no
 
     sigma_n(u) = 0.095 C * sqrt(1 + (s(u) (1 + u) / s(0))^2),   s(u) = dT/du of the fit,
 
-0.124 C at 0 C, 0.134 C at 50 C and 0.146 C at 100 C with the committed fit. Every part prints its error plus and minus 3 sigma_n, and the noise
-rows judge those values over the parts as the other rows do. The noise is thereby added to the mismatch term
-linearly, |mean| + 3 sigma + 3 sigma_n, which bounds the root-sum-square from above. So the noise rows never
-read below the rows without noise, and no figure depends on a noise draw.
+0.124 C at 0 C, 0.134 C at 50 C and 0.146 C at 100 C with the committed fit. Every part prints its error plus
+and minus 3 sigma_n, and the noise rows judge those values over the parts as the other rows do. The noise is
+thereby added to the mismatch term linearly, |mean| + 3 sigma + 3 sigma_n, which bounds the root-sum-square
+from above. So the noise rows never read below the rows without noise, and no figure depends on a noise draw.
 
 | rows | figure | reading |
 |---|---|---|
@@ -69,14 +69,47 @@ The 3-4.5 us references themselves scatter by ~0.05 C, so the window used is at 
 settling term fitted from 0.3 us was tried and dropped: the fitted time constant moved D by 0.1-0.3%.
 
 The start offset cannot be left out. It is 136, 123 and 115 ns at 0, 50 and 100 C (1.8 V), and 2N f Tw
-alone would read 0.22 C low at 0 C and 0.13 C high at 100 C, where the offset is larger and smaller than at
-the trim.
+alone would read 0.18 C low at 0 C and 0.16 C high at 100 C (the part without mismatch at 1 ns, read
+through the committed fit), where the offset is larger and smaller than at the trim.
 
-The largest step is 1 ns. At 2 ns the bench's readings of the part without mismatch moved by up to 1.0 C
-(0 C, 1.8 V), and in probe runs at 1.5 ns by 0.43 C (0 C) against 1 ns. Gear integration at 2 ns read 0.6%
-low. KLU against the default solver at 1 ns is our measure of the numerical spread: over the 14 readings
-that mismatch moves, the two runs differ by 0.06 C rms and 0.17 C at most (25 C, 1.98 V), 0.05 C at most
-at 1.8 V. That is ~0.04 C rms a run, against a mismatch sigma of 0.3-0.7 C.
+The fit's extrapolation was checked once against a counted window. The part without mismatch was run at
+50, 0 and 100 C, 1.8 V, to 16.2 us at 1 ns, and the steps in (t_en, t_en + 16 us] were counted, with the
+fraction of the step that holds the window's end interpolated. The bench's D from the same waveforms cut at
+2.52 us reads 0.10-0.13% high, as the ring still runs slightly fast over 1.5-2.5 us, and a fit over
+1.5-16.2 us matches the count within 0.1 step. The trim takes out most of it:
+
+| T | counted to 16 us | bench's D | reading, counted | reading, bench | difference |
+|---|---|---|---|---|---|
+| 50 C | 2775.61 | 2778.85 | (trim) | (trim) | - |
+| 0 C | 2274.52 | 2276.78 | +0.091 C | +0.051 C | -0.040 C |
+| 100 C | 3283.85 | 3288.07 | -0.357 C | -0.320 C | +0.037 C |
+
+The largest step is 1 ns. The part without mismatch was run once at 0.5 ns (all 15 conversions) and at
+0.25 ns (50 and 0 C, 1.8 V). At 1 ns the raw codes read 1.4-2.5 steps (0.05-0.09%) above 0.5 ns, nearly
+the same everywhere, so the trim removes most of it. The residual of the 1 ns readings against 0.5 ns is
+0.04 C at most at 1.8 V and 0.13 C at most over the 14 readings (100 C, 1.98 V); at 0 C, 1.8 V the 1 ns
+reading is 0.06 C from 0.25 ns, and 0.5 ns is 0.02 C from 0.25 ns. The 1 ns step is kept: the residual is
+under 0.1 C at 1.8 V, where the headline is read, and 0.13 C at the supply ends, beside a supply term of
+~2 C; 0.5 ns would double the bench's 16 parts.
+
+| T, supply | error at 1 ns | error at 0.5 ns | 1 ns less 0.5 ns |
+|---|---|---|---|
+| 0 C, 1.62 / 1.8 / 1.98 V | +2.214 / +0.051 / -2.278 | +2.117 / +0.009 / -2.338 | +0.096 / +0.042 / +0.060 |
+| 25 C | +2.191 / -0.072 / -2.492 | +2.156 / -0.062 / -2.379 | +0.035 / -0.010 / -0.113 |
+| 50 C | +2.036 / (trim) / -2.290 | +2.008 / (trim) / -2.306 | +0.027 / - / +0.016 |
+| 75 C | +1.615 / -0.119 / -2.240 | +1.621 / -0.124 / -2.200 | -0.006 / +0.005 / -0.040 |
+| 100 C | +0.774 / -0.320 / -2.279 | +0.849 / -0.283 / -2.152 | -0.075 / -0.037 / -0.127 |
+
+Earlier probes at coarser steps moved the 0 C, 1.8 V reading by 1.0 C at 2 ns and 0.43 C at 1.5 ns, and
+Gear integration at 2 ns read 0.6% low. KLU against the default solver at 1 ns is our measure of the
+numerical spread: over the 14 readings that mismatch moves, the two runs differ by 0.06 C rms and 0.17 C at
+most (25 C, 1.98 V), 0.05 C at most at 1.8 V. That is ~0.04 C rms a run, against a mismatch sigma of
+0.3-0.7 C.
+
+The step and extrapolation runs are from commit a17793b, 2026-12-25, outside CI: `signoff sim
+signoff/mamringtherm.toml trim --corner tt --samples 0` for 1 ns, and that run's deck with its tran line (and
+for the 0.25 ns and 16.2 us runs its temperature and supply lists) changed, run by ngspice in signoff's
+environment. A 1 ns part took 150 s of CPU, a 0.5 ns part 274 s.
 
 ## Agreement with the whole macro
 We compared the bench's D at 0, 50 and 100 C (1.8 V, no mismatch) with conv's codes, read through the fit
@@ -96,31 +129,34 @@ sign, a frequency 0.87% high at 0 C (Design failures met, and what changed, 2026
 the step and reltol changed, outside CI.
 
 ## Results
-16 parts at tt (`signoff sim signoff/mamringtherm.toml trim --corner tt --samples 16 -j 2`, working tree of
-2026-12-24, with the fit then committed: a0 = 49.9572, a1 = 274.312, a2 = -13.0701). The ring, restorers
-and latches are extracted from their layout, the kit cells from the kit's layout, and the header, reference
-and ready detector are schematics. D(50 C) spreads by 1.66% (sigma over mean).
+16 parts at tt, from the clean-clone CI run of c760051, 2026-12-25 (`.ci/run`, `signoff run`), with the
+committed fit (a0 = 49.9204, a1 = 273.792, a2 = -12.2863). The ring, restorers and latches are extracted
+from their layout, the kit cells from the kit's layout, and the header, reference and ready detector are
+schematics. D(50 C) spreads by 1.66% (sigma over mean). Every part read its 15 conversions
+(trim_conversions_read 15 in all 16).
 
 | reading | 0 C | 25 C | 50 C | 75 C | 100 C |
 |---|---|---|---|---|---|
-| 1.8 V: mean / sigma | +0.08 / 0.64 | +0.03 / 0.32 | -0.04 / 0 | -0.17 / 0.35 | -0.38 / 0.70 |
-| 1.8 V: abs(mean) + 3 sigma | 1.99 | 0.97 | - | 1.21 | **2.47** |
-| 1.62 V: mean / sigma | +2.19 / 0.62 | +2.22 / 0.31 | +2.05 / 0.07 | +1.56 / 0.42 | +0.68 / 0.83 |
-| 1.62 V: abs(mean) + 3 sigma | 4.04 | 3.16 | 2.27 | 2.82 | 3.16 |
-| 1.98 V: mean / sigma | -2.28 / 0.58 | -2.34 / 0.25 | -2.30 / 0.06 | -2.23 / 0.38 | -2.29 / 0.70 |
-| 1.98 V: abs(mean) + 3 sigma | 4.01 | 3.08 | 2.49 | 3.38 | 4.39 |
-| 1.8 V with noise: mean / sigma | +0.12 / 0.67 | +0.02 / 0.32 | -0.06 / 0.14 | -0.15 / 0.39 | -0.39 / 0.68 |
-| 1.8 V with noise: abs(mean) + 3 sigma | 2.12 | 0.98 | 0.49 | 1.31 | 2.44 |
+| 1.8 V: mean / sigma | +0.18 / 0.63 | +0.07 / 0.31 | -0.08 / 0 | -0.23 / 0.33 | -0.47 / 0.70 |
+| 1.8 V: abs(mean) + 3 sigma | 2.06 | 1.00 | - | 1.21 | **2.57** |
+| 1.62 V: mean / sigma | +2.28 / 0.63 | +2.24 / 0.29 | +2.01 / 0.08 | +1.49 / 0.42 | +0.60 / 0.82 |
+| 1.62 V: abs(mean) + 3 sigma | 4.16 | 3.10 | 2.24 | 2.74 | 3.05 |
+| 1.98 V: mean / sigma | -2.19 / 0.57 | -2.28 / 0.27 | -2.30 / 0.06 | -2.32 / 0.38 | -2.39 / 0.69 |
+| 1.98 V: abs(mean) + 3 sigma | 3.91 | 3.09 | 2.48 | 3.46 | 4.45 |
+| 1.8 V with noise: largest abs(mean -+ 3 sigma) of the rows plus and minus 3 sigma_n | 2.43 | 1.39 | (0.40) | 1.63 | 3.01 |
 
-All figures are in C. The headline is 2.47 C at 100 C, against the aim of 1 C. Mismatch alone gives
-sigma 0.64 C at 0 C and 0.70 C at 100 C, and the error grows away from the trim point on both sides. The
-supply adds ~2.2 C of mean error at either end with little change of sigma. The noise adds little beside
-mismatch except at the trim point.
+All figures are in C. The headline is 2.57 C at 100 C, against the aim of 1 C; over the specified supply
+the worst is 4.45 C (1.98 V, 100 C). Mismatch alone gives sigma 0.63 C at 0 C and 0.70 C at 100 C, and the
+error grows away from the trim point on both sides. The supply adds ~2.3 C of mean error at either end with
+little change of sigma. The noise adds 3 sigma_n, 0.37-0.44 C, to the mismatch term; at 50 C, where
+mismatch leaves nothing, that is 0.40 C. The offset of -0.08 C at 50 C is the fit's own residual there
+(a0 - 50).
 
-A part costs ~250 s of CPU here (15 conversions of ~2600 time points at ~6 ms each), 16 parts 66
-core-minutes (3953 s).
+A part held its core for 159-202 s in that run, 16 parts 50 core-minutes (README, bench costs); alone, a
+part without mismatch takes 150 s of CPU.
 
 ## Not in this bench
-The resistor and capacitor corners are not run here. The crossings of devices against passives are
-(`make crossings`, which prints the one-point residual there): 2.41 C at tt devices with low-resistance poly
-and 1.68 C with high-resistance poly. Gradients across the macro are not modelled.
+The resistor and capacitor corners are not run here. The cal bench at the crossings of devices against
+passives (signoff/mrt_cal_crossings.toml, in CI) gives the one-point residual there on the model: 2.35 C at
+tt devices with low-resistance poly and 1.77 C with high-resistance poly (CI run of c760051). Gradients
+across the macro are not modelled.
