@@ -47,8 +47,8 @@ def run_seconds(text, where):
     return value
 
 
-def config_rows(name, root=ROOT):
-    """{bench: [(sampled, binding)]} of the rows of signoff/NAME.toml and the files it includes."""
+def config_specs(name, root=ROOT):
+    """The [[spec]] rows of signoff/NAME.toml and the files it includes, in their order."""
     path = os.path.join(root, "signoff", f"{name}.toml")
     try:
         top = tomllib.loads(open(path).read())
@@ -59,11 +59,15 @@ def config_rows(name, root=ROOT):
         raise CostError(f"cannot read the configuration of {name}: {e.strerror}")
     except tomllib.TOMLDecodeError as e:
         raise CostError(f"{path}: {e}")
+    return [row for part in parts for row in part.get("spec", [])]
+
+
+def config_rows(name, root=ROOT):
+    """{bench: [(sampled, binding)]} of the rows of signoff/NAME.toml and the files it includes."""
     out = {}
-    for part in parts:
-        for row in part.get("spec", []):
-            binding = not row.get("stretch", False) and row["name"] not in GUARD_ROWS
-            out.setdefault(row["figure"].split(".")[0], []).append(("samples" in row, binding))
+    for row in config_specs(name, root):
+        binding = not row.get("stretch", False) and row["name"] not in GUARD_ROWS
+        out.setdefault(row["figure"].split(".")[0], []).append(("samples" in row, binding))
     return out
 
 

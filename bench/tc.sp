@@ -2,9 +2,9 @@
 *
 * The analog half (header, reference, ready, core; bench/mrt_analog_held.spice, the strobe held low) awake
 * from the start (pd = 0), the ring started at 20 ns from its held state; the period of tap 14 is taken over
-* five rises from 1.32 us, at half the ring's rail (from ~1.3 us after the start, once the ring's rail has
-* settled: the period is 3.5% short at the start, within 0.1% of its final value from 1.5 us on; rewake, tt)
-* of each run (the ring's own waveform).
+* five rises from 1.32 us, at half the ring's rail (the period is 3.5% short at the start and within 0.1% of
+* its final value from 1.5 us on, rewake, tt; starting the five rises at 1.32 us instead moved f by under
+* 0.02%, below) of each run (the ring's own waveform).
 * Figures: f_0 ... f_100 (Hz); bench/slopes.py then prints tc_min_pct_per_c, the smallest local
 * coefficient 100 d ln f/dT over the ten 10 C steps (a positive minimum also shows f monotonic),
 * tc_max_pct_per_c, f0_mhz and f100_mhz.

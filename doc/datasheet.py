@@ -9,12 +9,14 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DOC = os.path.join(ROOT, "doc")
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import code2temp  # noqa: E402
+
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+import costs  # noqa: E402
 
 N2 = 30             # phase steps per ring period (2N, N = 15)
 T_WINDOW = 16e-6    # count window, 64 periods of the 4 MHz clk
@@ -129,14 +131,10 @@ class Row:
 
 def config_rows():
     """{name: spec} of the macro's configuration and what it includes."""
-    path = os.path.join(ROOT, "signoff", "mamringtherm.toml")
     try:
-        top = tomllib.loads(read(path))
-        parts = [top] + [tomllib.loads(read(os.path.join(ROOT, inc))) for inc in
-                         ([top["include"]] if isinstance(top.get("include"), str) else top.get("include", []))]
-    except tomllib.TOMLDecodeError as e:
-        raise DataError(f"{path}: {e}")
-    return {spec["name"]: spec for part in parts for spec in part.get("spec", [])}
+        return {spec["name"]: spec for spec in costs.config_specs("mamringtherm", ROOT)}
+    except costs.CostError as e:
+        raise DataError(str(e))
 
 
 def read_table(run):

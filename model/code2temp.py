@@ -21,9 +21,10 @@ K_FRAC_BITS = 13    # k_q = round(C 2^13 / D(50)), unsigned, 16 bits
 
 # VALID CODES
 # Over every legal point a working part gives codes of 1727 (ff, res high, 0 C, 1.98 V) to 4659 (ss, res low,
-# 100 C, 1.98 V), the conv runs of the crossings, and D(50) of about 2090 (ff, res high, 1.98 V) to 3930 (ss,
-# res low, 1.8 V), the crossings' ring frequencies at 0 and 100 C taken to 50 C as typical's are. Both
-# windows are these extremes widened by 20%, over 8 sigma of the raw code's mismatch (2.43% sigma/mean).
+# 100 C, 1.98 V), the conv runs of make crossings of 2026-12-24 (doc/crossings.md), and D(50) of about 2090
+# (ff, res high, 1.98 V) to 3930 (ss, res low, 1.8 V), the crossings' ring frequencies at 0 and 100 C taken to
+# 50 C as typical's are. Both windows are these extremes widened by 20%, over 8 sigma of the raw code's
+# mismatch (mismatch_spread, 2.4-2.5% sigma/mean in the CI runs).
 FAULT_CODES = (0, 0x3FFF)     # no period seen, 14-bit counter saturated
 CODE_VALID = (1380, 5600)
 D50_VALID = (1670, 4720)

@@ -39,13 +39,18 @@ def cli(*args):
     return subprocess.run([sys.executable, SCRIPT, *args], capture_output=True, text=True)
 
 
-class KnownCodes(unittest.TestCase):
+class WithFit(unittest.TestCase):
+    """A test case with the fit FIT written to a file of its own, self.path."""
+
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
         self.path = fit_file(self.folder.name)
 
     def tearDown(self):
         self.folder.cleanup()
+
+
+class KnownCodes(WithFit):
 
     def test_read_fit(self):
         c, coeffs = code2temp.read_fit(self.path)
@@ -99,14 +104,7 @@ class FixedPoint(unittest.TestCase):
                                    code2temp.temperature(d, k, self.C, self.COEFFS), delta=0.01)
 
 
-class ValidCodes(unittest.TestCase):
-    def setUp(self):
-        self.folder = tempfile.TemporaryDirectory()
-        self.path = fit_file(self.folder.name)
-
-    def tearDown(self):
-        self.folder.cleanup()
-
+class ValidCodes(WithFit):
     def test_windows(self):
         lo, hi = code2temp.CODE_VALID
         self.assertEqual(code2temp.FAULT_CODES, (0, 0x3FFF))

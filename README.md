@@ -104,9 +104,10 @@ Figures from `.ci/run` (`make test`) on a clean clone of c760051 with an empty H
 2283 s (38 min on 8 cores): every bench at the five corners tt, ss (1.62 V, 0 C, res and cap high), ff
 (1.98 V, 100 C, res and cap low), sf and fs, 30 mismatch samples of the conversion and 16 of the trim bench.
 Verdicts: SIGNOFF PASS for all six configurations (every binding row met, rebuilt and faults pass; the
-lock is compared where the locked copy is present, `signoff lock` passes in the working tree). The commit
-after it changes documents only (README, the datasheet and its plots, the notes in doc/, the review table
-and the pending list). Transistor figures are from the ring, the restorers and the latches extracted from
+lock is compared where the locked copy is present, `signoff lock` passes in the working tree). The commits
+after it change documents (README, the datasheet and its plots, the notes in doc/, the review table and the
+pending list), comments, one test's fixture, and where the datasheet generator reads the configuration
+(from bench/costs.py); no deck, bench script, row or limit. Transistor figures are from the ring, the restorers and the latches extracted from
 their drawn layout (C only), the reference, ready detector and header as schematics with junction areas, and
 the kit cells extracted from the kit's layout; signoff prints "met on the schematic" for these rows because
 part of the macro is still schematic. cal_error and model_agreement come from the real-number model
@@ -120,8 +121,8 @@ doc/crossings.md, the review table in doc/design_review.rst, the failures met in
 ## Bench costs
 Minutes each bench run held a core in that CI run, as bench/costs.py prints them at the end of `make test`.
 A deck's figure is its ngspice process's time from start to end (`rusage totalcputime`, which prints elapsed
-time, not CPU time), so it grows with the machine's load: a 2 ns conversion that takes 79 s of CPU alone
-printed 266-302 s inside the CI run of a17793b. A command bench (model, agree, cal) prints the CPU time of
+time, not CPU time), so it grows with the machine's load: a 2 ns conversion at tt, 0 C took 79 s of CPU
+alone (one-off run of a17793b, doc/mrt_model.md) and printed 266-302 s inside the CI run of a17793b. A command bench (model, agree, cal) prints the CPU time of
 the simulations it runs on several cores at once. Each bench's runs are split by the rows they serve: binding, or stretch only (the
 trim bench's row trim_conversions_read only guards its stretch rows).
 
@@ -158,7 +159,8 @@ trim bench's row trim_conversions_read only guards its stretch rows).
 
 make test took 38 min (2283 s), against an aim of 30 min on this host (signoff/pending, ci_budget). The
 machine's eight cores were busy for 262 CPU-minutes of that run (user time), so even a perfect packing of
-today's work would take 33 min. Of the 303 core-minutes, 191 serve binding rows and 112 stretch rows. The
+today's work would take 33 min. On a host where a conversion takes ~7 min with eight side by side, about
+three times slower than this one, make test would take ~115 min against an aim of 80. Of the 303 core-minutes, 191 serve binding rows and 112 stretch rows. The
 locked rows' 57 conversions take 90 (44 binding, and 46 for the 30 mismatch samples of the stretch row
 mismatch_spread), the trim bench 50 and the agree bench 12.
 

@@ -234,8 +234,9 @@ starts runs in the rows' order. Each figure is from runs at tt (ramp at ss) side
 ## 2026-12-25 (the trim bench as a judge)
 
 **The noise rows drew one noise sample a part.** Each part added one Gaussian draw of the code noise at the
-trim and one at the reading, so 16 draws moved the rows by ~0.1 C and could read below the rows without
-noise (sigma 0.68 C with noise against 0.70 C without at 100 C, CI of aabb93a). Fix: each part prints its
+trim and one at the reading, so 16 draws moved the rows by ~0.1 C (design review of the trim bench's
+landing) and could read below the rows without noise (sigma 0.68 C with noise against 0.70 C without at
+100 C, CI of aabb93a). Fix: each part prints its
 error plus and minus three standard deviations of the noise at trim and reading, taken through the fit's
 local slope (doc/mrt_trim.md); the rows add the noise to the mismatch term linearly and can no longer read
 below the rows without it.
@@ -247,7 +248,8 @@ note, so a lost step or a dead ring in any part ended PASS. Fix: the binding row
 repeats every 5/4 periods and the sweep needs ~35 us, in a 20 us transient. The sweep also stopped half a
 strobe period after its last capture, which could leave the last captures without a ring edge after them.
 Fix: a 36 us final time (the stop ends every run where its sweep ends) and one more ring period after the
-sweep; phase.py fails under 160 captures. At tt, 0 C the sweep read 163 and 164 captures.
+sweep; phase.py fails under 160 captures. At tt, 0 C the sweep read 163 and 164 captures (`signoff sim
+signoff/mamringtherm.toml phase --corner tt`, working tree of 2026-12-25 as committed in c760051).
 
 **The supply windows had no tap-order check.** A lost crossing would have shifted the code by a step.
 Fix: slopes.py checks that every step falls on its tap in turn, as the trim bench does.
