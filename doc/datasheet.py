@@ -26,7 +26,7 @@ SHORT = {
     "function_tt": "code error against the ring's own count, tt",
     "function": "code error against the ring's own count",
     "function_ss_hot": "code error at ss, 100 C, 1.98 V",
-    "active_current": "active supply current",
+    "active_current": "active supply current of the analog half",
     "powerdown_current": "power-down supply current",
     "wake_time": "wake to code",
     "wake_time_ramp": "wake to code after a supply ramp",
@@ -850,7 +850,9 @@ def section_characteristics(r):
                    f"1.98 V, 100 C (`powerdown_current`) and the control leaks {fmt(logic.points[0][1])} nA at the "
                    f"flow's fast corner, ff, 100 C, 1.95 V (`logic_leakage`, the flow's power report), "
                    f"{fmt(total / 1000)} uA in all. The control's hd cells set it, so the macro is not "
-                   "sub-microamp in power-down at that corner.\n")
+                   "sub-microamp in power-down at that corner. In a conversion the active supply current "
+                   "(`active_current`) is the analog half's; the control's own current is not simulated and not "
+                   "included.\n")
     return out
 
 

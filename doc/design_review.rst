@@ -4,7 +4,7 @@ Design review
 The plan was reviewed once before design work (R1-R13), and the first cut on transistors was reviewed again
 (C1, C2 from a second reading, R14-R24 from the review of the first cut; R25 from the flow's first run). The
 built macro and the plan beyond the specification were reviewed once more (R26-R40), and the trim bench and
-the CI budget's landing once more (R41-R51). Each finding is listed with its
+the CI budget's landing once more (R41-R51); R52 narrows one statement of the datasheet. Each finding is listed with its
 failing case, its severity (O ordinary operation, L limits and crossings, B budgets), the fix or the reason
 for none, and the test or run that covers it with its result. "Schematic" means hand-written subcircuits with
 junction areas and wire estimates, "extracted" the drawn ring, restorers and latches extracted by signoff.
@@ -383,3 +383,8 @@ CI run where they differ.
        captures; the note's sign corrected; slopes.py checks that every step falls on its tap in turn.
      - tests/test_phase.py (the deck's final time against the long branch), tests/test_slopes.py (a lost
        crossing fails) (pass); CI: phase_sweep and phase_order 0 at all ten points.
+   * - R52
+     - The datasheet called the analog half's conversion current the active supply current.
+     - O
+     - Labelled the analog half's; the control's own current is stated as not simulated.
+     - Documents only; no run.

@@ -37,7 +37,7 @@ through d_cosim (Icarus), its outputs driving kit cells on VDD (bench/mrt_ctrl_i
 |---|---|---|---|
 | function_tt: code against the steps counted on the ring's own waveform, tt at 0/27/100 C | <= 2 steps | 0 | met |
 | function: the same at every corner, 0/27/100 C | <= 2 steps | 1 (ss, 0 C) | met |
-| active_current at 1.8 V, 27 C, tt | <= 40 uA | 10.08 uA | met |
+| active_current, analog half, at 1.8 V, 27 C, tt | <= 40 uA | 10.08 uA | met |
 | powerdown_current, analog half with header | <= 200 nA | 4.73 nA (ff, 1.98 V, 100 C) | met |
 | wake_time, from the wake pin to the first code | <= 25 us | 19.89 us (ss, 100 C) | met |
 | wake_time_ramp, after a supply ramp from 0 V | <= 25 us | 19.64 us (ss) | met |
@@ -98,7 +98,8 @@ Power-down current of the macro as a whole: the analog half draws 4.73 nA at ff,
 control leaks 3739 nA at the flow's fast corner (ff, 100 C, 1.95 V; the kit's hd cells, ~35 nW a
 flip-flop), 3.74 uA in all. The macro is therefore not sub-microamp in power-down at that corner, though the
 analog half is; the control's leakage is reported and not bound (review table, R25). The own row
-logic_leakage prints it, and the locked goal on the control's leakage reads that row.
+logic_leakage prints it, and the locked goal on the control's leakage reads that row. In a conversion the
+active_current figure is the analog half's; the control's own current is not simulated and not included.
 
 Figures from `.ci/run` (`make test`) on a clean clone of c760051 with an empty HOME, 2026-12-25, `make test`
 2283 s (38 min on 8 cores): every bench at the five corners tt, ss (1.62 V, 0 C, res and cap high), ff
