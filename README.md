@@ -107,8 +107,10 @@ Figures from `.ci/run` (`make test`) on a clean clone of c760051 with an empty H
 Verdicts: SIGNOFF PASS for all six configurations (every binding row met, rebuilt and faults pass; the
 lock is compared where the locked copy is present, `signoff lock` passes in the working tree). The commits
 after it change documents (README, the datasheet and its plots, the notes in doc/, the review table and the
-pending list), comments, one test's fixture, and where the datasheet generator reads the configuration
-(from bench/costs.py); no deck, bench script, row or limit. Transistor figures are from the ring, the restorers and the latches extracted from
+pending list), comments, one test's fixture, where the datasheet generator reads the configuration
+(from bench/costs.py) and its wording of active_current; no deck, bench script, row or limit. The datasheet
+is regenerated from the same command's run of a001755, 2026-12-25 (SIGNOFF PASS for all six, make test
+2283 s); regenerated, it gives every figure as the run of c760051 gave it. Transistor figures are from the ring, the restorers and the latches extracted from
 their drawn layout (C only), the reference, ready detector and header as schematics with junction areas, and
 the kit cells extracted from the kit's layout; signoff prints "met on the schematic" for these rows because
 part of the macro is still schematic. cal_error and model_agreement come from the real-number model
