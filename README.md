@@ -163,7 +163,10 @@ trim bench's row trim_conversions_read only guards its stretch rows).
 make test took 38 min (2283 s), against an aim of 30 min on this host (signoff/pending, ci_budget). The
 machine's eight cores were busy for 262 CPU-minutes of that run (user time), so even a perfect packing of
 today's work would take 33 min. On a host where a conversion takes ~7 min with eight side by side, about
-three times slower than this one, make test would take ~115 min against an aim of 80. Of the 303 core-minutes, 191 serve binding rows and 112 stretch rows. The
+three times slower than this one, make test would take ~115 min against an aim of 80. The same work
+varies with the host's load: the clean-clone CI of 4da9ed4 (2026-12-25, no deck or bench changed since
+c760051) took 3083 s (51 min), its binding conversions 2.3 min on average against 1.6 min in c760051's run;
+scaled by that conversion time to ~7 min, both runs give ~155-165 min, beyond the 120-minute landing limit. Of the 303 core-minutes, 191 serve binding rows and 112 stretch rows. The
 locked rows' 57 conversions take 90 (44 binding, and 46 for the 30 mismatch samples of the stretch row
 mismatch_spread), the trim bench 50 and the agree bench 12.
 
